@@ -9,8 +9,6 @@ CELLS = 8
 BITS = 5
 MID_CODE = 16
 PERIOD = 2e-9
-# row positions of the cells in the array (dummy 0, C0..C3 at 1..4, REF at 5, C4..C7 at 6..9)
-POSITIONS = {**{cell: cell + 1 for cell in range(4)}, "ref": 5, **{cell: cell + 2 for cell in range(4, 8)}}
 
 
 class BenchError(RuntimeError):
@@ -40,19 +38,24 @@ def trim_sources(codes=None):
     return lines
 
 
-def offset_devices(array, offsets, reference):
+def cell_node(array, name, node, netlist):
+    """A node inside one of the array's cells: array.name.node on the schematic, array.name_node once extracted flat."""
+    flat = re.search(rf"(?im)^\.subckt\s+ganrz_array\b(?:(?!^\.ends).)*?\b{name}_{node}\b", netlist, re.S)
+    return f"{array}.{name}_{node}" if flat else f"{array}.{name}.{node}"
+
+
+def offset_devices(array, gate, offsets, reference, netlist):
     """Extra trim units beside chosen cells, standing in for a seeded mismatch (counts in LSB units)."""
     lines = []
     for cell, units in list(enumerate(offsets)) + [("ref", reference)]:
         if units:
-            position = POSITIONS[cell]
             name = "ref" if cell == "ref" else f"c{cell}"
-            lines.append(f"XOFFSET_{name} {array}.x{name}.n1 {array}.g{position} {array}.s{position} 0 "
+            lines.append(f"XOFFSET_{name} {cell_node(array, 'x' + name, 'n1', netlist)} {gate} 0 0 "
                          f"sky130_fd_pr__nfet_01v8 W=0.42 L=1 m={units} AD=0.1218 AS=0.1218 PD=1.42 PS=1.42")
     return lines
 
 
-def search_control(array, select_param="sel{cell}", before_op=()):
+def search_control(array, netlist, select_param="sel{cell}", before_op=()):
     """The FSM's search unrolled into ngspice control lines: MSB first, a bit kept while CAL sits above CALREF."""
     lines = []
     for cell in range(CELLS):
@@ -62,7 +65,7 @@ def search_control(array, select_param="sel{cell}", before_op=()):
             if bit != BITS - 1:
                 lines.append(f"alterparam t{cell}_{bit} = 1")
             lines += ["reset", *before_op, "op",
-                      f"echo \"n1_c{cell}_b{bit} = $&v({array}.xc{cell}.n1)\"",
+                      f"echo \"n1_c{cell}_b{bit} = $&v({cell_node(array, f'xc{cell}', 'n1', netlist)})\"",
                       "let margin = (v(cal) - v(calref)) * 1e3",
                       f"echo \"margin_mv_c{cell}_b{bit} = $&margin\"",
                       "let keep = v(cal) gt v(calref)",

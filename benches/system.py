@@ -48,10 +48,11 @@ def search_deck(header, netlist):
     lines += [f"VSWN{cell} swn{cell} 0 {{(1-sel{cell})*vdd}}" for cell in range(bench.CELLS)]
     lines += [f"VSEL{cell} sel{cell} 0 {{sel{cell}*vdd}}" for cell in range(bench.CELLS)]
     lines += bench.trim_sources()
-    lines += bench.offset_devices("xarray", OFFSETS, REFERENCE_OFFSET)
+    cells = pathlib.Path(netlist).read_text()
+    lines += bench.offset_devices("xarray", "g", OFFSETS, REFERENCE_OFFSET, cells)
     lines += [".control", "save v(g)", "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n",
               "echo \"crest_v = $&crest\"", "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
-    lines += bench.search_control("xarray")
+    lines += bench.search_control("xarray", cells)
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -95,7 +96,7 @@ def system_deck(header, netlist, logic):
         else:
             source = "0"
         lines += [f"VD{cell} d{cell}s 0 {source}", f"RD{cell} d{cell}s d{cell} 50"]
-    lines += bench.offset_devices("xcore.xarray", OFFSETS, REFERENCE_OFFSET)
+    lines += bench.offset_devices("xcore.xarray", "xcore.g", OFFSETS, REFERENCE_OFFSET, pathlib.Path(netlist).read_text())
     trims = " ".join(f"v(xcore.{bench.trim_node(cell, bit)})" for cell in range(bench.CELLS) for bit in range(bench.BITS))
     start = STOP - 1e-9 - WINDOW
     lines += [

@@ -98,7 +98,7 @@ def main():
     lines += [".control", "save v(g) i(vamp)",
               "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
               "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
-    lines += bench.search_control("xarray")
+    lines += bench.search_control("xarray", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     lines += ["alterparam rpark = 1e12", "alterparam park = 0", "alterparam tx = 1"]
     lines += charge_run("trimmed")
     lines += [f"alterparam t{cell}_{bit} = {int(bit == bench.BITS - 1)}" for cell in range(bench.CELLS) for bit in range(bench.BITS)]
