@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff trim-samples clean
+.PHONY: all setup rtl test signoff trim-samples crossed layout layout-plot clean
 
 all: rtl
 
@@ -25,6 +25,20 @@ test: setup
 
 signoff: setup rtl
 	signoff run signoff/ganrz.toml
+
+# supply, temperature and resistor and capacitor corners crossed with process, outside CI
+crossed:
+	signoff run corners/ganrz_crossed.toml --only spec -j 3
+
+# unit array, drawn by Magic from the kit's device generators
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ganrz_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ganrz_array.tcl </dev/null >build/layout/magic.log
+	test -s build/layout/ganrz_array.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ganrz_array.gds doc/ganrz_array.png
 
 clean:
 	rm -rf build
