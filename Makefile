@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff trim-samples crossed layout layout-plot clean
+.PHONY: all setup rtl test signoff trim-samples crossed layout layout-plot mismatch clean
 
 all: rtl
 
@@ -23,7 +23,8 @@ build/ganrz_cal.vvp: rtl/ganrz_cal_cosim.sv rtl/ganrz_cal.sv
 test: setup
 	python3 -m unittest discover -s tests -t .
 
-signoff: setup rtl
+signoff: setup rtl layout
+	signoff run signoff/ganrz_array.toml
 	signoff run signoff/ganrz.toml
 
 # supply, temperature and resistor and capacitor corners crossed with process, outside CI
@@ -39,6 +40,21 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ganrz_array.gds doc/ganrz_array.png
+
+# trim bench with many mismatch samples at each corner, statistics into the design notes; not run by CI
+MISMATCH_SAMPLES ?= 48
+MISMATCH_CORES ?= 8
+MISMATCH_CORNERS := tt ss ff
+MISMATCH_FLAGS ?=
+
+mismatch: layout
+	for corner in $(MISMATCH_CORNERS); do \
+		rm -rf build/mismatch/$$corner; \
+		signoff sim signoff/ganrz.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_CORES) $(MISMATCH_FLAGS) \
+			--out build/mismatch/$$corner \
+			|| echo "mismatch: signoff sim ended non-zero at $$corner (a sample over the row, or a failed run)"; \
+	done
+	python3 benches/mismatch.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS))
 
 clean:
 	rm -rf build

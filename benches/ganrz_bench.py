@@ -55,8 +55,11 @@ def offset_devices(array, gate, offsets, reference, netlist):
     return lines
 
 
-def search_control(array, netlist, select_param="sel{cell}", before_op=()):
-    """The FSM's search unrolled into ngspice control lines: MSB first, a bit kept while CAL sits above CALREF."""
+def search_control(array, netlist, select_param="sel{cell}", before_op=(), after_op=()):
+    """The FSM's search unrolled into ngspice control lines: MSB first, a bit kept while CAL sits above CALREF.
+
+    after_op lines follow every trial's operating point, with {cell} and {bit} filled in.
+    """
     lines = []
     for cell in range(CELLS):
         lines.append(f"alterparam {select_param.format(cell=cell)} = 1")
@@ -70,6 +73,7 @@ def search_control(array, netlist, select_param="sel{cell}", before_op=()):
                       f"echo \"margin_mv_c{cell}_b{bit} = $&margin\"",
                       "let keep = v(cal) gt v(calref)",
                       f"echo \"keep_c{cell}_b{bit} = $&keep\"",
+                      *(line.format(cell=cell, bit=bit) for line in after_op),
                       "if keep = 0", f"alterparam t{cell}_{bit} = 0", "end"]
         lines.append(f"alterparam {select_param.format(cell=cell)} = 0")
     return lines

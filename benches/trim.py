@@ -3,10 +3,13 @@
 The search holds G at the crest measured in a short transient and parks the array as the FSM does:
 the reference and the cell under test on the mirror, every other cell into OUTN. The charges come
 from one transient in which every cell runs and each in turn is steered onto OUTP for whole periods.
+Each cell's crest current is also taken at DC, parked and in transmit, at its found code and at code 16,
+to split a charge error into what the search left and what the crest-to-charge tracking added.
 """
 
 import os
 import pathlib
+import re
 import sys
 
 import ganrz_bench as bench
@@ -38,14 +41,16 @@ def switch_sources():
             stop = start + SLOT * bench.PERIOD
             on += [f"{start:.5g} 0", f"{start + EDGE:.5g} {{tx*vdd}}", f"{stop:.5g} {{tx*vdd}}", f"{stop + EDGE:.5g} 0"]
             off += [f"{start:.5g} {{tx*vdd}}", f"{start + EDGE:.5g} 0", f"{stop:.5g} 0", f"{stop + EDGE:.5g} {{tx*vdd}}"]
-        lines.append(f"VSWP{cell} swp{cell} 0 pwl({' '.join(on)})")
-        lines.append(f"VSWNP{cell} swn{cell} swnp{cell} {{(1-tx)*(1-sel{cell})*vdd}}")
+        # on<cell> steers the cell onto OUTP at DC, for its crest current in transmit
+        lines.append(f"VSWPD{cell} swp{cell} swpq{cell} {{on{cell}*vdd}}")
+        lines.append(f"VSWP{cell} swpq{cell} 0 pwl({' '.join(on)})")
+        lines.append(f"VSWNP{cell} swn{cell} swnp{cell} {{((1-tx)*(1-sel{cell})-on{cell})*vdd}}")
         lines.append(f"VSWN{cell} swnp{cell} 0 pwl({' '.join(off)})")
     return lines
 
 
 def deck(header, netlist):
-    selects = " ".join(f"sel{cell}=0" for cell in range(bench.CELLS))
+    selects = " ".join(f"sel{cell}=0 on{cell}=0" for cell in range(bench.CELLS))
     lines = [
         "* Ganrz trim search and charge per period",
         f'.include "{header}"',
@@ -64,8 +69,10 @@ def deck(header, netlist):
         "VPARK gpark 0 {vpark}",
         "RPARK gpark g {rpark}",
         "",
-        f"XARRAY outp outn cal calref g park {bench.array_ports()} vdd 0 ganrz_array",
+        f"XARRAY outp outn calc calrefc g park {bench.array_ports()} vdd 0 ganrz_array",
         "XCOMP cal calref 0 park comp vdd 0 ganrz_comparator",
+        "VICAL cal calc 0",
+        "VICALREF calref calrefc 0",
         "VPARKC park 0 {park*vdd}",
         "* outputs held at VDD through ammeters: the balun's swing would add its displacement charge to the windows",
         "VAMP outp 0 {vdd}",
@@ -92,27 +99,86 @@ def charge_run(tag):
     return lines
 
 
+def crest_transmit(tag, netlist):
+    """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN."""
+    lines = []
+    for cell in range(bench.CELLS):
+        lines += [f"alterparam on{cell} = 1", "reset", "op",
+                  "let current = -i(vamp)", f"echo \"crest_tx_{tag}_{cell} = $&current\"",
+                  f"echo \"n1_tx_{tag}_{cell} = $&v({bench.cell_node('xarray', f'xc{cell}', 'n1', netlist)})\"",
+                  f"alterparam on{cell} = 0"]
+    return lines
+
+
+def array_extracted(netlist):
+    """Whether the array is an extraction (one flat subcircuit) rather than the schematic's row of unit cells."""
+    body = re.search(r"(?ims)^\.subckt\s+ganrz_array\b.*?^\.ends\b", netlist)
+    if not body:
+        raise bench.BenchError("the netlist has no ganrz_array")
+    text = re.sub(r"\n\+", " ", body[0])
+    models = [[word for word in line.split() if "=" not in word][-1].lower()
+              for line in text.splitlines()[1:] if line[:1].lower() == "x"]
+    return "ganrz_cell" not in models
+
+
+def parked(log, codes, name):
+    """A figure echoed after the search's trials, at each cell's found code and at code 16 (its first trial).
+
+    The found code is the trial of its lowest set bit, since every later trial was dropped. A cell at code 0
+    had no trial there, and gives None.
+    """
+    first, found = [], []
+    for cell, code in enumerate(codes):
+        first.append(bench.figure(log, f"{name}_c{cell}_b{bench.BITS - 1}"))
+        lowest = (code & -code).bit_length() - 1
+        found.append(bench.figure(log, f"{name}_c{cell}_b{lowest}") if code else None)
+    return found, first
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    lines += [".control", "save v(g) i(vamp)",
+    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)",
               "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
               "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
-    lines += bench.search_control("xarray", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    lines += ["alterparam rpark = 1e12", "alterparam park = 0", "alterparam tx = 1"]
+    lines += bench.search_control("xarray", netlist, after_op=[
+        "let current = i(vical)", "echo \"crest_park_c{cell}_b{bit} = $&current\"",
+        "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""])
+    lines += ["alterparam park = 0", "alterparam tx = 1"]
+    lines += crest_transmit("trimmed", netlist)
+    lines += ["alterparam rpark = 1e12"]
     lines += charge_run("trimmed")
+
     lines += [f"alterparam t{cell}_{bit} = {int(bit == bench.BITS - 1)}" for cell in range(bench.CELLS) for bit in range(bench.BITS)]
     lines += charge_run("untrimmed")
+    lines += ["alterparam rpark = 1e-3"]
+    lines += crest_transmit("untrimmed", netlist)
     lines += ["quit", ".endc", ".end"]
     try:
+        extracted = array_extracted(netlist)
         log = bench.run(folder, "trim", lines)
         codes = bench.codes_from(log)
-        trimmed = cells.read_figures(log, "charge_trimmed_")
-        untrimmed = cells.read_figures(log, "charge_untrimmed_")
-        if len(trimmed) != bench.CELLS or len(untrimmed) != bench.CELLS:
+        charges = {tag: cells.read_figures(log, f"charge_{tag}_") for tag in ("trimmed", "untrimmed")}
+        if any(len(values) != bench.CELLS for values in charges.values()):
             raise bench.BenchError("the transient did not measure every cell")
-        worst, error = cells.worst_cell(trimmed)
-        worst_untrimmed, error_untrimmed = cells.worst_cell(untrimmed)
+        worst, error = cells.worst_cell(charges["trimmed"])
+        worst_untrimmed, error_untrimmed = cells.worst_cell(charges["untrimmed"])
+
+        # crest currents, parked from the search's own trials and in transmit from the ops after it
+        park, tx, reference, n1_park, n1_tx = {}, {}, {}, {}, {}
+        park["trimmed"], park["untrimmed"] = parked(log, codes, "crest_park")
+        reference["trimmed"], reference["untrimmed"] = parked(log, codes, "crest_ref")
+        n1_park["trimmed"], n1_park["untrimmed"] = parked(log, codes, "n1")
+        for tag in ("trimmed", "untrimmed"):
+            tx[tag] = cells.read_figures(log, f"crest_tx_{tag}_")
+            n1_tx[tag] = cells.read_figures(log, f"n1_tx_{tag}_")
+            if len(tx[tag]) != bench.CELLS or len(n1_tx[tag]) != bench.CELLS:
+                raise bench.BenchError(f"the transmit crest was not measured for every cell ({tag})")
+        split = 0 not in codes
+        if split:
+            errors = {(name, tag): cells.errors_from_mean(values[tag])
+                      for name, values in (("charge", charges), ("park", park), ("tx", tx)) for tag in values}
     except (bench.BenchError, cells.MatchingError) as problem:
         sys.exit(f"trim bench: {problem}")
 
@@ -121,10 +187,26 @@ def main():
             print(line)
     for cell, code in enumerate(codes):
         print(f"code_{cell} = {code}")
+
+    # Signed per-cell errors in percent of the mean of the eight cells: charge per period, crest current
+    # parked on CAL (as the search compared it) and in transmit onto OUTP, and the N1 shift between the two.
+    if split:
+        for tag, suffix in (("trimmed", ""), ("untrimmed", "_untrimmed")):
+            for cell in range(bench.CELLS):
+                print(f"charge_error_c{cell}{suffix}_pct = {errors['charge', tag][cell]:.5f}")
+                print(f"crest_error_c{cell}{suffix}_pct = {errors['park', tag][cell]:.5f}")
+                print(f"crest_tx_error_c{cell}{suffix}_pct = {errors['tx', tag][cell]:.5f}")
+                print(f"n1_shift_c{cell}{suffix}_mv = {(n1_tx[tag][cell] - n1_park[tag][cell]) * 1e3:.3f}")
+            print(f"crest_error{suffix}_pct = {max(map(abs, errors['park', tag])):.5f}")
+            # the reference against the mean cell, as the mirror saw them
+            print(f"reference_crest{suffix}_pct = {(sum(reference[tag]) / sum(park[tag]) - 1) * 100:.5f}")
+    else:
+        print("trim bench: a cell found code 0, which no trial parked at, so the crest split is left out", file=sys.stderr)
     print(f"charge_error_pct = {error:.5f}")
     print(f"worst_cell = {worst}")
     print(f"charge_error_untrimmed_pct = {error_untrimmed:.5f}")
     print(f"worst_cell_untrimmed = {worst_untrimmed}")
+    print(f"array_extracted = {int(extracted)}")
 
 
 if __name__ == "__main__":

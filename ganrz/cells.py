@@ -7,19 +7,24 @@ class MatchingError(ValueError):
     """The cell figures cannot be judged."""
 
 
-def worst_cell(charges):
-    """Index of the cell furthest from the mean charge, and that distance in percent of the mean."""
-    values = list(charges)
+def errors_from_mean(values):
+    """Each cell's signed distance from the mean of all cells, in percent of the mean."""
+    values = list(values)
     if len(values) < 2:
         raise MatchingError(f"need two or more cells, got {len(values)}")
     for index, value in enumerate(values):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MatchingError(f"cell {index} has no usable charge: {value!r}")
+            raise MatchingError(f"cell {index} has no usable value: {value!r}")
         if value <= 0:
-            raise MatchingError(f"cell {index} has a charge of {value!r}, not a positive number")
+            raise MatchingError(f"cell {index} has a value of {value!r}, not a positive number")
     mean = sum(values) / len(values)
-    errors = [abs(value - mean) / mean * 100 for value in values]
-    index = max(range(len(values)), key=errors.__getitem__)
+    return [(value - mean) / mean * 100 for value in values]
+
+
+def worst_cell(charges):
+    """Index of the cell furthest from the mean charge, and that distance in percent of the mean."""
+    errors = [abs(error) for error in errors_from_mean(charges)]
+    index = max(range(len(errors)), key=errors.__getitem__)
     return index, errors[index]
 
 

@@ -35,6 +35,21 @@ class WorstCellTest(unittest.TestCase):
                 cells.worst_cell([1.0, value, 1.0])
 
 
+class ErrorsFromMeanTest(unittest.TestCase):
+    def test_signed_errors(self):
+        errors = cells.errors_from_mean([1.0, 1.0, 1.0, 1.04])
+        for got, expected in zip(errors, (-1 / 1.01, -1 / 1.01, -1 / 1.01, 3 / 1.01)):
+            self.assertAlmostEqual(got, expected, places=6)
+
+    def test_errors_sum_to_zero(self):
+        self.assertAlmostEqual(sum(cells.errors_from_mean([2.0e-3, 1.7e-3, 1.9e-3])), 0.0, places=9)
+
+    def test_garbled_value_fails(self):
+        for values in ([1.0], [1.0, float("nan")], [1.0, -1.0], [1.0, None]):
+            with self.assertRaises(cells.MatchingError):
+                cells.errors_from_mean(values)
+
+
 class FiguresTest(unittest.TestCase):
     def test_written_case_reads_in_order(self):
         text = (CASES / "charges_two_cells.log").read_text()
