@@ -16,7 +16,8 @@ vhold hold_in 0 pwl(0 0 608n 0 608.1n {vdd} 1376n {vdd} 1376.1n 0)
 
 .control
 save v(g) v(lo) v(xgn.hv) v(xgn.vr) i(vddg) v(vddg)
-tran 20p 1960n 0 20p
+* 50 ps steps read the crest within about 1 mV and keep the run short on the extracted array
+tran 20p 1960n 0 50p
 
 * pad, and the LO at G over the last 100 ns of transmit
 meas tran pad_sample min v(lo) from=496n to=606n

@@ -21,7 +21,8 @@ vhold hold_in 0 pwl(0 0 608n 0 608.1n {vdd} 1120n {vdd} 1120.1n 0 1656n 0 1656.1
 
 .control
 save v(g) v(xgn.vr)
-tran 20p 2040n 0 20p
+* 50 ps steps read the crest within about 1 mV and keep the run short on the extracted array
+tran 20p 2040n 0 50p
 
 * the first crest and G's DC level before it, then the park level after the restart
 meas tran vdc_v avg v(g) from=416n to=480n

@@ -28,7 +28,9 @@ XMBE BS HRST VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 AD=14.5 AS=17.4 
 * series switch from the pad to the coupling capacitor, open while SHUNT is high
 * A shunt at the pad cannot short a running 50 ohm source at 500 MHz (100 mV to 190 mV was left on G),
 * so the pad is disconnected instead. The switch costs about 5 % of the LO at G.
-XMSN LO SHB LOC VSS sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 AD=36.25 AS=39.15 PD=264.5 PS=285.66
+* The nfet is low-VT: with a standard one, neither device conducted near VTERM at ss, 1.7 V and
+* -40 C, which cost 10 % of the LO and bent its crest.
+XMSN LO SHB LOC VSS sky130_fd_pr__nfet_01v8_lvt W=250 L=0.15 nf=25 AD=36.25 AS=39.15 PD=264.5 PS=285.66
 XMSP LO SHS LOC VDD sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=50 AD=72.5 AS=75.4 PD=514.5 PS=535.08
 
 * switch gate drivers
@@ -104,10 +106,14 @@ XMPL PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 AD=1.45 AS=1.45 PD=10.58 PS=1
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.25 nf=2 AD=2.61 AS=5.22 PD=19.58 PS=39.16
 
-* OTA input pair and mirrors, output current 4 times the input pair current
+* follower to OTA input through a small poly resistor, the one series element of the HOLD loop,
+* so that the park loop bench can open the loop there
+XRA SF SFA sky130_fd_pr__res_generic_po W=2 L=1
+
+* OTA input pair and mirrors, output current twice the input pair current
 * The pair is wide for gm near weak inversion; the pfet mirror is 0.7 um long, because its drain
 * voltage differs from its diode's and the shorter one gave a corner-dependent offset.
-XMA DA SF TAIL TAIL sky130_fd_pr__pfet_01v8 W=60 L=0.25 nf=6 AD=8.7 AS=11.6 PD=62.58 PS=83.44
+XMA DA SFA TAIL TAIL sky130_fd_pr__pfet_01v8 W=60 L=0.25 nf=6 AD=8.7 AS=11.6 PD=62.58 PS=83.44
 XMB DB HV TAIL TAIL sky130_fd_pr__pfet_01v8 W=60 L=0.25 nf=6 AD=8.7 AS=11.6 PD=62.58 PS=83.44
 XMDA DA DA VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 XMDB DB DB VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58
@@ -115,10 +121,12 @@ XMX PX DA VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12
 XMPX PX PX VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.7 nf=2 AD=2.32 AS=4.64 PD=16.58 PS=33.16
 
 * OTA output onto G, gates released in HOLD
+* At four times the pair current the HOLD loop crossed at 26 to 55 MHz with 54 to 59 degrees, against
+* the mirror poles at PX and DB. Twice the current halves the crossover and lightens PX.
 XMGP PX HOLD PG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMGPU PG HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMGN DB HOLD NG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMGND NG HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XMPO G PG VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.7 nf=8 AD=9.28 AS=11.6 PD=66.32 PS=82.9
-XMNO G NG VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 AD=3.48 AS=5.22 PD=25.16 PS=37.74
+XMPO G PG VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.7 nf=4 AD=4.64 AS=6.96 PD=33.16 PS=49.74
+XMNO G NG VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 AD=1.74 AS=3.48 PD=12.58 PS=25.16
 .ends ganrz_gatenet
