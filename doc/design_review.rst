@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, and again later from the 
 the plan alone. Each fault below was shown with a failing case, and the last column names the test
 or run in this project that shows whether the fix holds, or says that its bench is not built yet.
 The figures in the failing cases and fixes are the reviews' own hand estimates from the plan, not
-simulation results; figures measured on the schematic are in the README and the design notes,
+simulation results; figures measured on the schematic or the extracted array are in the README and the design notes,
 named by bench and corner.
 
 First review
@@ -44,8 +44,9 @@ First review
        the rail drop differs by about 1 % of charge between end and inner cells.
      - serious
      - In park every other cell conducts into OUTN, so the rail carries transmit current.
-     - ``trim`` bench (row charge_match) with the rail resistance of the array; on the extracted
-       array once it is drawn (not built yet).
+     - ``trim`` bench (row charge_match) on the extracted array, which has no rail resistance; the
+       drawn rail's drop and what it leaves after trim are computed by hand in the design notes
+       (finding 17).
    * - 5
      - A 3 um long trim unit lags the 500 MHz gate by about 190 ps, which the quasi-static models
        cannot show.
@@ -69,7 +70,7 @@ First review
        band edges.
      - serious
      - Seeded in-loop dither; rows judged at the worst of a tone sweep.
-     - ``model`` bench, not built yet.
+     - ``model`` bench, not built yet (pending list).
    * - 9
      - A switch sized for N1 at ss puts 63 fF of C_GS alone on N1.
      - minor
@@ -107,7 +108,9 @@ Second review
      - serious
      - A configuration of kind analog for ganrz_array, with DRC, LVS and the trim, edge and zout
        benches on its extraction.
-     - Not built yet: listed in the pending list until the array is drawn.
+     - ``signoff/ganrz_array.toml`` (kind analog): DRC, LVS and zout on the extraction, and the
+       layout fault. In the models configuration the array's layout key puts the extraction under
+       the trim, edge, zout, system and restart benches.
    * - 13
      - A reset during the search leaves C_C charged by the park, so the next crest sample reads up
        to 0.4 V high.
@@ -119,3 +122,67 @@ Second review
        restore, sample and park, and judges the second park level against the crest taken at rest.
        The sequencer's own restart is for the logic bench, not built yet; the whole-circuit run with
        a mid-search reset is not built yet. Both are on the pending list.
+
+Review of the first circuit and the layout plan
+-----------------------------------------------
+
+Findings 14, 15 and 17 come from the review of the layout plan and the model bench (finding 16
+belongs to the model bench). Findings 18 to 20 were found by reading the first circuit's netlists,
+benches and CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - CAL drawn as a minimum met1 line drops about 32 mV a pitch at the 1.8 mA of the cell under
+       test, so N1 in park differs from cell to cell and each cell is trimmed at its own N1.
+     - serious
+     - CAL runs on 4 um met4 along the row: 2.0 mV worst difference between cells (2.4 mV at the
+       high resistance corner), against 5 mV.
+     - Hand calculation in the design notes (Unit array layout); the ``trim`` bench prints N1 of the
+       cell under test at every step.
+   * - 15
+     - The extracted array has several times the schematic's device instances, so the long benches
+       may pass their time limit and CI its 30 minutes.
+     - serious
+     - Extracted trim and system benches measured at tt; ``minutes`` set on the long benches. The
+       30-minute aim is still missed (finding 20).
+     - Run times and CI time in the design notes (Run time on the extracted array).
+   * - 17
+     - In park the reference conducts too, and the extraction has no resistance, so moving to it
+       removes the rail's share of the spread with no change in the design.
+     - minor
+     - Rail on met5 and met4, port at the reference: 0.39 mV end against middle in park and in
+       transmit (0.48 mV at the high corner), same profile in both, about 0.05 % of charge left
+       after trim. No gain is credited to the extraction.
+     - Hand calculation in the design notes (Unit array layout).
+   * - 18
+     - The trim removed only half of the spread (worst trimmed cell 0.668 % at ss against 0.68 to
+       1.24 % untrimmed). Trim bits written with ``m`` share one mismatch draw, so bit 4 alone
+       carried about 0.8 LSB of weight error.
+     - serious
+     - Every trim bit is one multi-finger device in the schematic and a row of separate unit
+       fingers in the layout. The trim bench prints each cell's crest error beside its charge error,
+       which splits the residual into the LSB step, M2 against M4, and crest-to-charge tracking.
+     - ``trim`` bench (row charge_match, 8 samples a corner, extracted); ``make mismatch``
+       (48 samples a corner, extracted), in the design notes.
+   * - 19
+     - The park hold (the OTA driving G against the crest follower) is a feedback loop with no
+       stability row. At first it had 54 to 59 degrees of margin.
+     - serious
+     - OTA output stage at twice the pair current. A small poly resistor in the loop lets the bench
+       open it.
+     - ``parkloop`` bench, project row park_stability (at least 60 degrees) at every corner.
+   * - 20
+     - The system bench ran 24 minutes a corner in CI against a 15-minute budget, before the
+       extraction added its devices.
+     - serious
+     - Measured on the extraction: 37 to 45 min a corner. The gate network benches cap their step at
+       50 ps instead of 20 ps; ``minutes`` is 90 on the system bench. Not fixed: CI took 64 min.
+     - Run times and CI time in the design notes (Run time on the extracted array); pending list.

@@ -1,7 +1,7 @@
 # Design notes
 
 Notes on what failed while the circuit was being built, why, and what was changed. Figures are from
-the schematic, at the corner named, and from the bench named.
+the bench and corner named, on the schematic unless a note says that the array was extracted.
 
 ## Calibration logic in ngspice
 
@@ -125,6 +125,39 @@ block to VDD/2, and a replica ten times as wide with ten times the current pulls
 own level at the same current density, so nothing steps when HRST falls. The board's DC block in
 the benches is 100 pF.
 
+## Park hold loop
+
+In HOLD the gate network's OTA drives G, and the crest follower XMF returns G to the OTA's input as
+SF. The loop had no series element between its two nodes, so a small poly resistor (XRA, about
+24 ohm) now sits between SF and XMA's gate, and the parkloop bench opens the loop across it by double
+injection, as the mirror bench does. G carries the parked array (cell 2 under test) and the
+comparator, the pad switch and R_B are open, and HV is given its DC level through 1 Gohm.
+
+**The loop had 54 to 59 degrees at first** (parkloop bench, schematic array: 55.5 at tt, 59.0 at ss,
+53.8 at ff). The OTA output at four times the pair current put the crossover at 26 to 55 MHz, near
+the mirror pole at PX. The output devices now carry twice the pair current (XMPO 32/0.7, XMNO 12/1),
+which halves the crossover and lightens PX. The DC gain stays, because the output resistance
+doubles. The twice-current output still slews G to the crest in about 20 ns of the 256 ns park.
+signoff sim parkloop, extracted array:
+
+| Corner | Phase margin | Unity gain | DC loop gain |
+| --- | --- | --- | --- |
+| tt | 76.8 deg | 23.1 MHz | 39.9 dB |
+| ss | 79.4 deg | 13.1 MHz | 39.7 dB |
+| ff | 75.6 deg | 28.5 MHz | 39.4 dB |
+
+The park rows after the change (signoff sim gatenet and restart, extracted array): park_error_pct
+-0.09 / 0.21 / 1.61 %, unpark_error_mv 0.083 / 0.446 / 0.075 mV and restart_park_error_pct
+-0.52 / 0.35 / 1.49 % at tt / ss / ff.
+
+**Start-up.** No block is self-biased. Every bias current starts from a resistor to VDD into a
+diode-connected device, which has no zero-current state: VR (XRR into XMR), the park bias NB (XRBI into
+XMNB) with the OTA's bias mirrored from it, VTERM (a divider) and the comparator's NB (XRB into XMBD).
+The comparator's mirror loop and the HOLD loop each have one operating point, and the cross-coupled
+pairs in the drivers and the comparator are data latches that are written every cycle. The supply
+ramp of the system bench is the start-up of the whole circuit, and the gatenet, restart, comparator
+and drivers benches ramp the supply from 0 V too.
+
 ## Whole circuit (system bench)
 
 **The latch was mis-resolved at ngspice's coarse steps.** ngspice lowers trtol to 1 when XSPICE
@@ -175,6 +208,223 @@ corner.
 
 **CI wall time.** The CI run of 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, eight
 cores) took 876 s, of which 860 s were the spec check, inside the budget of 30 minutes.
+
+## Unit array layout
+
+The array is drawn by `layout/ganrz_array.tcl`, a Magic script that places the kit's nfet_01v8
+generators and paints the wiring of one row: dummy, C0 to C3, REF, C4 to C7, dummy, at a pitch of
+31.8 um and in one orientation (349.8 um x 35.6 um). One procedure draws a position and is called
+eleven times, and the reference and the dummies differ from a cell only in the wires that tie their
+terminals. Each position has two device rows with the N1 bar between them. The lower row holds M1
+(ten 5 um fingers) and trim bit 4 (sixteen 0.42 um x 1 um units) under one gate bar, with its switch
+below. The upper row holds M2, M3 and M4 (four 5 um fingers each) and trim bits 3 to 0 (8, 4, 2 and
+1 units) under a second gate bar, with their switches above.
+
+| Net | Layer | Width |
+| --- | --- | --- |
+| VSS strap (the VSS port) | met5, with met4 in parallel | 31.6 um and 14.5 um, full length |
+| CAL | met4 | 4.0 um |
+| OUTP, OUTN | met3, side by side | 3.0 um each |
+| G tree | met4 tracks, met3 drops | 0.4 um |
+| N1 bar | met2 | 0.4 um |
+
+G enters at the reference and runs 2.5 pitches to the middle of each half, one pitch to each pair
+and half a pitch to each cell. The reference's own branch folds into six runs of 2/3 pitch, so every
+path is 127.2 um along the row plus the same rises and drop.
+
+**Rail and CAL drops, by hand.** The extraction carries no resistance, so these are computed from
+the kit's sheet resistances (met4 0.047 ohm/sq, met5 0.029 ohm/sq, typical; 0.056 and 0.036 ohm/sq
+at the high corner). One pitch of strap is 0.029 x 31.8/31.6 ohm of met5 in parallel with
+0.047 x 31.8/14.5 ohm of met4, 0.0227 ohm. The port sits at the reference, and each active position
+feeds the strap one pitch from the next, so the end cell sits (4 + 3 + 2 + 1) x 0.0227 ohm x I
+above the middle cell.
+
+| Case | Current a position | End against middle, typical | High corner | Limit |
+| --- | --- | --- | --- | --- |
+| Park, 15.3 mA | 1.7 mA | 0.387 mV | 0.476 mV | 0.5 mV |
+| Transmit, 13.6 mA | 1.7 mA (eight cells, reference idle) | 0.387 mV | 0.476 mV | 0.5 mV |
+
+The reference's current enters the strap at the port and crosses no segment, so the profile is the
+same in park and in transmit. In park every other cell runs into OUTN at the crest, so the search
+trims each cell at the rail offset it has in transmit, and the trim removes the gradient. What is
+left is the difference between a source offset and a threshold error in how crest current maps to
+charge. A source offset of 0.39 mV acts on the crest like 0.39 mV of V_T, and the trimmed residual
+is about 0.25 times the untrimmed crest error (trim bench split below), so the end cell keeps about
+0.25 x 2 x 0.39/400 = 0.05 % of charge. No matching gain is credited to the extraction for the rail:
+the extracted runs have no rail at all, and the schematic runs before them had 0.1 ohm a pitch.
+
+CAL carries the cell under test's 1.8 mA in park. One pitch of 4 um met4 is 0.374 ohm, so C3 and C4
+see 0.67 mV and C0 and C7 2.69 mV between their M4 and the port. The worst difference between cells
+is 2.0 mV (2.4 mV at the high corner), under the 5 mV budget. M4 is in saturation, so N1 moves far
+less than CAL.
+
+**Capacitance from the extraction.** The extracted wiring adds 29.4 fF to each cell's N1 and 272 fF
+to G (signoff extract). The totals below come from an AC run at 437.5 MHz on the extracted array,
+biased as in the zout bench, from a scratch bench that is not kept in the project:
+
+| Corner | C(N1), every cell | C(G) at the crest |
+| --- | --- | --- |
+| tt | 109.5 fF | 2.52 pF |
+| ss, -40 C | 129.3 fF | 2.72 pF |
+| ss, 85 C | 127.3 fF | 2.58 pF |
+| ff | 98.5 fF | 2.47 pF |
+
+Both are inside their budgets (130 fF and 3 pF), C(N1) only just at ss. The LO amplitude at G at ff
+with the extracted array is 0.374 V (gatenet bench, CI run of 2026-12-20), against 0.377 V on the
+schematic and the 0.36 V row.
+
+The extraction has 759 transistors, one a finger, against 154 instances in the schematic. Netgen
+merges the fingers for LVS. zout at ss and 85 C is 109.8 kohm on the extraction (array
+configuration) and 68.8 kohm on the schematic without its wire loads (signoff sim zout). We have not
+traced the difference. The drawn switches put N1 on their two inner contacts, so N1 carries less
+junction than the schematic's AS, and each switch finger is its own device.
+
+**Layout failures met.**
+- A single short trim switch finger's gate contact was under met1's minimum area, and its vias were
+  placed at the multi-finger contact pitch. The bar now runs over the source contact, and the via
+  pitch follows the finger count.
+- The dummies' gate stub was under met3's minimum area without its drop, so it was lengthened.
+- The first draft had 139 fF on N1 at ss and 85 C, because N1's met2 ran beside the VSS and output
+  stripes along whole fingers. N1 now uses the inner contacts of M1 and the trim devices, its vias
+  sit only at the finger end nearest the bar, and the bar is 0.4 um wide (127 fF).
+- The first G tree had 315 fF of wiring, 40 fF of it from the met5 strap over the met4 tracks. The
+  strap now starts above the tree and extends beyond the buses instead (272 fF).
+
+## Trim residual
+
+**The trim removed only half of the spread.** In the first CI run the worst trimmed cell was 0.668 %
+(ss) against 0.68 to 1.24 % untrimmed, and a 32-sample run reached 0.96 % in one sample at every
+corner. The charge change from code 16 to the found code scattered by 0.31 % about the binary
+weights, so the trim bits' own weights were what the search left. The bits were written as copies
+with `m`, which share one mismatch draw, so bit 4 carried sixteen times one unit's error. Every bit is
+now one device of unit fingers in the schematic (`nf`) and a row of separate unit fingers in the
+layout.
+
+**Where the residual comes from now.** The trim bench prints, for every cell, the crest current at
+its found code and at code 16, parked on CAL (from the search's own trials) and in transmit (one DC
+point a cell with G at the park level), beside its charge error. All errors are taken against the
+mean of the eight cells. The trimmed charge error q splits into the search's residual p (parked
+crest), the move from park to transmit x - p, and the tracking from crest to charge q - x. Schematic,
+signoff sim trim at each corner, CI seeds 1 to 8 and seeds 10001 to 10016, 192 cells a corner, rms:
+
+| Corner | Charge q | Search p | Park to transmit | Tracking | Untrimmed charge | Untrimmed crest |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.155 % | 0.109 % | 0.035 % | 0.082 % | 0.421 % | 0.321 % |
+| ss | 0.157 % | 0.100 % | 0.050 % | 0.087 % | 0.455 % | 0.343 % |
+| ff | 0.167 % | 0.122 % | 0.027 % | 0.083 % | 0.415 % | 0.322 % |
+
+- The search part is the LSB step and nothing else. Within every sample the parked crest errors span
+  about one LSB, and their rms is that of a uniform error over one step (0.109 % against 0.110 % at
+  tt). In transmit the LSB is 0.41 to 0.43 % of the crest current, so the step leaves up to ±0.21 %.
+  It is 55 to 60 % of the variance.
+- The move from park to transmit follows the N1 shift between the two (correlation 1.00). The shift
+  scatters 3.2 mV rms between cells, which is the threshold mismatch of M2 against M4 acting through
+  M1's output conductance. It is 5 to 10 % of the variance.
+- The tracking term is 0.25 times each cell's untrimmed crest error, with 0.02 % rms left. A V_T
+  error moves the charge 1.3 times as much as the crest current, and the trim bits' charge weight
+  sits 4 to 7 % above their crest weight, which takes part of it back. It is about 28 % of the
+  variance.
+- The bits' charge change now follows their crest change within 0.02 % rms (0.31 % before, with
+  `m`), so the weights no longer add to the residual.
+
+On the extraction (CI seeds at tt) the split is the same: search 0.103 %, park to transmit 0.032 %,
+tracking 0.067 %. Two levers were tried on the same draws. M2 to M4 at twice the width halve the park
+to transmit term and leave the worst cell where it was, while C(N1) would roughly double. A park
+level 20 mV below or above the crest (about 5 % of the crest overdrive) moves the worst cell by less
+than 0.02 %. Neither was kept. The lever that would move the worst cell is a finer LSB, which needs a
+unit below 0.42 um x 1 um and so breaks the 1 um rule for trim devices; a model of the split gives a
+median worst of 48 samples of 0.30 % at half the LSB against 0.39 % now.
+
+**The kit's mismatch term depends on each instance's total width.** A bit drawn as separate 0.42 um
+fingers, as in the extraction, has about 1.7 times the threshold scatter of the schematic's `nf`
+device of the same area, and at ss its units sit about 10 mV above M1's threshold (10 mV below at
+ff). The extraction therefore shows slightly more bit scatter (0.019 % against 0.016 %) and an LSB a
+few percent smaller at ss.
+
+**Sample numbers do not pin the array's draw.** ngspice draws mismatch in instance order, and the
+gate network comes before the array in the trim deck, so a device added to the gate network moved CI
+sample 7 at tt from 0.497 % to 0.319 % with no change to the cell. Designs are compared on the
+netlist saved by one run, never by sample number across edits.
+
+## Crossed corners
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow,
+outside CI, from `corners/ganrz_crossed.toml` (`make crossed`), which has every crossing as a corner
+of its own because `--at` takes no resistor or capacitor corner. A check of the mirror bench at ff,
+1.7 V and 85 C gave the same figure with `--at` on the main configuration (70.1 deg). Figures from
+signoff sim on that configuration with the array's schematic (before the array's extraction was
+switched on) and the gate network as it now is. Misses are in bold.
+
+| Crossing | Process | VDD | Temperature | R and C |
+| --- | --- | --- | --- | --- |
+| ff_1v7_hot | ff | 1.7 V | 85 C | low |
+| ff_1v9_cold | ff | 1.9 V | -40 C | low |
+| ss_1v9_hot | ss | 1.9 V | 85 C | high |
+| ss_1v7_hot | ss | 1.7 V | 85 C | high |
+| tt_rc_high | tt | 1.8 V | 27 C | high |
+| tt_rc_low | tt | 1.8 V | 27 C | low |
+| ss_rc_low | ss | 1.7 V | -40 C | low |
+| ff_rc_high | ff | 1.9 V | 85 C | high |
+
+| Bench | Figure | Limit | ff_1v7_hot | ff_1v9_cold | ss_1v9_hot | ss_1v7_hot | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gatenet | pad_min_v | at least 0 V | 0.366 | 0.473 | 0.365 | 0.268 | 0.329 | 0.413 | 0.361 | 0.374 |
+| gatenet | lo_amp_v | 0.36 to 0.44 V | 0.384 | 0.363 | **0.449** | **0.446** | 0.438 | 0.373 | **0.338** | **0.450** |
+| gatenet | zero_ps | at least 300 ps | 403 | 398 | 412 | 408 | 410 | 400 | 378 | 416 |
+| gatenet | park_error_pct | ±5 % | 0.56 | -1.84 | 1.32 | 0.81 | -0.64 | -0.24 | 1.40 | 0.57 |
+| gatenet | unpark_error_mv | at most 2 mV | 0.022 | 0.072 | 0.035 | 0.071 | 0.075 | 0.074 | 0.325 | 0.110 |
+| restart | restart_park_error_pct | ±5 % | 0.39 | -1.95 | 0.17 | -0.43 | -1.63 | -0.34 | 2.05 | -0.73 |
+| parkloop | phase_margin_deg | at least 60 deg | 76.0 | 75.5 | 72.6 | 74.7 | 75.4 | 75.0 | 79.8 | 74.0 |
+| mirror | phase_margin_deg | at least 60 deg | 70.1 | 68.1 | 72.7 | 74.9 | 74.6 | 68.7 | 69.2 | 73.6 |
+| comparator | decision_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| drivers | rise_ps | at most 100 ps | 36.6 | 30.7 | 38.4 | 44.4 | 36.7 | 36.7 | 47.4 | 32.0 |
+| drivers | fall_ps | at most 100 ps | 23.8 | 17.8 | 25.3 | 28.5 | 23.0 | 23.0 | 25.0 | 21.0 |
+| edge | edge_error_pct | at most 0.2 % | 0.0033 | 0.0068 | 0.0022 | 0.0031 | 0.0044 | 0.0053 | 0.0216 | 0.0051 |
+| zout | zout_kohm | at least 10 kohm | 30.3 | 23.9 | 81.0 | 68.8 | 47.3 | 44.2 | 37.9 | 35.4 |
+
+**The pad switch had a dead band at ss, 1.7 V and -40 C.** With VTERM near 0.8 V neither device of the
+series switch conducted around mid-swing, so at ss_rc_low the switch lost 10 % of the LO and bent its
+crest, and the restart's park level read +5.13 %, outside its ±5 %. The switch's nfet is now low-VT at
+the same size, which gives +2.05 % there.
+
+**The LO amplitude at G leaves its 0.36 to 0.44 V budget at four crossings.** This is not mended and
+stands on the pending list with its figures. The pad's amplitude follows the poly termination
+(res_generic_po, +15 % and -13 % at its corners, higher when hot) while the source's power is fixed,
+so the resistor corners alone move the amplitude at tt from 0.373 to 0.438 V. A series poly resistor
+that cancels the spread would cost about a quarter of the amplitude and was not tried. What the
+amplitude budget guards held at every crossing: the zero region (378 ps and up), the park level and
+the edge row.
+
+## Run time on the extracted array
+
+The extraction has 759 transistors, one a finger, where the schematic had 154 instances, so every
+bench that holds the array runs longer. Times are wall clock, one thread a run.
+
+| Bench, tt | Schematic | Extracted | Conditions |
+| --- | --- | --- | --- |
+| trim, one sample | 45 to 53 s CPU | 3 min 10 s to 4 min 15 s | run by hand from a signoff sim folder, 5 to 7 other runs on the machine |
+| system | 643 s (earlier run); 17 min CPU under load | 36 min 46 s | signoff sim, 5 to 15 other runs on the machine |
+| gatenet, ff | | about 29 min with a 20 ps step cap | signoff sim, loaded machine |
+
+In the trim bench the DC search takes about 70 s (72 operating points, each after alterparam and
+reset) and the two charge transients the rest. Neither KLU nor a looser step cap made it faster,
+and ngspice's device bypass changed the charges by 1.4 % without saving time, so none was kept.
+
+**The gate network benches forced 100,000 steps.** The gatenet and restart benches capped the step
+at 20 ps over 2 us. With a 50 ps cap the extracted gatenet bench at ff took 9 min 19 s of CPU
+against 4 min 51 s at 100 ps, and the figures moved by at most 1 mV of LO amplitude, 0.2 % of park
+error and 0.04 mV of unpark error. Both benches now cap the step at 50 ps.
+
+**CI.** The CI run of 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, eight cores) took
+64 min 19 s, of which the models configuration's spec check was 3795 s and the array's configuration
+about 1 min. A trim run of the mismatch target shared the machine through it (six samples at a time
+for the first 26 minutes, four from the 46th minute), so the figure is high, but the 30-minute aim is
+missed all the same. signoff starts the runs in the order of the rows, so the 24 trim samples come
+before the three system runs, which started 22 minutes in and took 37.5 min (tt), 38 min (ff) and
+about 45 min (ss). The longest bench is the system bench at ss, three times its 15-minute budget.
+`minutes` is 90 on the system bench and 45 on the gatenet and restart benches. The CPU time of the
+whole run was 308 min, so a two-core machine would need over two hours. This stands on the pending
+list.
 
 <!-- begin: mismatch run -->
 ## Mismatch run of the trim bench
