@@ -138,7 +138,7 @@ comparator, the pad switch and R_B are open, and HV is given its DC level throug
 the mirror pole at PX. The output devices now carry twice the pair current (XMPO 32/0.7, XMNO 12/1),
 which halves the crossover and lightens PX. The DC gain stays, because the output resistance
 doubles. The twice-current output still slews G to the crest in about 20 ns of the 256 ns park.
-signoff sim parkloop, extracted array:
+parkloop bench, extracted array (the CI run of 2026-12-20 gave the same margins):
 
 | Corner | Phase margin | Unity gain | DC loop gain |
 | --- | --- | --- | --- |
@@ -146,9 +146,9 @@ signoff sim parkloop, extracted array:
 | ss | 79.4 deg | 13.1 MHz | 39.7 dB |
 | ff | 75.6 deg | 28.5 MHz | 39.4 dB |
 
-The park rows after the change (signoff sim gatenet and restart, extracted array): park_error_pct
--0.09 / 0.21 / 1.61 %, unpark_error_mv 0.083 / 0.446 / 0.075 mV and restart_park_error_pct
--0.52 / 0.35 / 1.49 % at tt / ss / ff.
+The park rows after the change (CI run of 2026-12-20, extracted array): park_error_pct
+0.17 / 0.42 / 1.83 %, unpark_error_mv 0.056 / 0.416 / 0.058 mV and restart_park_error_pct
+-0.24 / 0.55 / 1.71 % at tt / ss / ff.
 
 **Start-up.** No block is self-biased. Every bias current starts from a resistor to VDD into a
 diode-connected device, which has no zero-current state: VR (XRR into XMR), the park bias NB (XRBI into
