@@ -49,8 +49,9 @@ schematics. The worst corner is named, and the trim bench runs 8 mismatch sample
 The project's own rows are met at every corner in the same run: the park loop's phase margin
 (75.6 deg at ff, at least 60), the gate network (LO amplitude at G 0.374 to 0.394 V, zero region
 386 ps and up, park level +0.17 to +1.83 % of the crest overdrive), the restart, comparator and
-driver rows. The 48-sample mismatch run of the trim bench on the extracted array and the crossed
-corners are in the design notes. The last lines of the two configurations were
+driver rows. In a 48-sample mismatch run of the trim bench on the extracted array (outside CI, design
+notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff). The crossed corners
+are in the design notes too. The last lines of the two configurations were
 
     SIGNOFF OPEN ganrz (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS ganrz_array: 6 passed; not applicable: lef, rebuilt, goals

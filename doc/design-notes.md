@@ -335,6 +335,15 @@ than 0.02 %. Neither was kept. The lever that would move the worst cell is a fin
 unit below 0.42 um x 1 um and so breaks the 1 um rule for trim devices; a model of the split gives a
 median worst of 48 samples of 0.30 % at half the LSB against 0.39 % now.
 
+**On the extracted array the worst trimmed cell stays within 0.5 %.** The CI run of 2026-12-20 gave
+0.346 % (tt), 0.382 % (ss) and 0.399 % (ff) over its 8 samples a corner, against 1.178 % untrimmed.
+The 48-sample run (table at the end of these notes) reached 0.469, 0.489 and 0.462 %, with every
+sample within 1 % after trim and 69 to 77 % of them within 1 % untrimmed. Its tt part ran through
+`make mismatch`. The ss and ff parts ran the target's own signoff sim commands by hand, four samples
+at a time each, while the CI run had the machine, and `benches/mismatch.py` then read all three
+folders. signoff gives sample N the same draw at every corner, so the three corners are the same 48
+draws.
+
 **The kit's mismatch term depends on each instance's total width.** A bit drawn as separate 0.42 um
 fingers, as in the extraction, has about 1.7 times the threshold scatter of the schematic's `nf`
 device of the same area, and at ss its units sit about 10 mV above M1's threshold (10 mV below at
@@ -438,7 +447,7 @@ within 1 %.
 
 | Corner | Run | Array | Samples | Trimmed mean | Sigma | Worst | Yield | Untrimmed mean | Sigma | Worst | Yield |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2026-12-20 | schematic | 4 | 0.272 % | 0.061 % | 0.363 % | 100.0 % | 0.884 % | 0.150 % | 1.024 % | 75.0 % |
-| ss | 2026-12-20 | schematic | 4 | 0.300 % | 0.097 % | 0.417 % | 100.0 % | 0.960 % | 0.164 % | 1.107 % | 50.0 % |
-| ff | 2026-12-20 | schematic | 4 | 0.300 % | 0.040 % | 0.353 % | 100.0 % | 0.858 % | 0.145 % | 0.997 % | 100.0 % |
+| tt | 2026-12-20 | extracted | 48 | 0.285 % | 0.083 % | 0.469 % | 100.0 % | 0.813 % | 0.269 % | 1.370 % | 77.1 % |
+| ss | 2026-12-20 | extracted | 48 | 0.296 % | 0.081 % | 0.489 % | 100.0 % | 0.877 % | 0.292 % | 1.488 % | 68.8 % |
+| ff | 2026-12-20 | extracted | 48 | 0.299 % | 0.078 % | 0.462 % | 100.0 % | 0.803 % | 0.267 % | 1.344 % | 77.1 % |
 <!-- end: mismatch run -->
