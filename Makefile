@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff trim-samples crossed layout layout-plot mismatch clean
+.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch clean
 
 all: rtl
 
