@@ -38,24 +38,34 @@ def trim_sources(codes=None):
     return lines
 
 
-def cell_node(array, name, node, netlist):
+def array_extracted(netlist):
+    """Whether the array is an extraction (one flat subcircuit) rather than the schematic's row of unit cells."""
+    body = re.search(r"(?ims)^\.subckt\s+ganrz_array\b.*?^\.ends\b", netlist)
+    if not body:
+        raise BenchError("the netlist has no ganrz_array")
+    text = re.sub(r"\n\+", " ", body[0])
+    models = [[word for word in line.split() if "=" not in word][-1].lower()
+              for line in text.splitlines()[1:] if line[:1].lower() == "x"]
+    return "ganrz_cell" not in models
+
+
+def cell_node(array, name, node, flat):
     """A node inside one of the array's cells: array.name.node on the schematic, array.name_node once extracted flat."""
-    flat = re.search(rf"(?im)^\.subckt\s+ganrz_array\b(?:(?!^\.ends).)*?\b{name}_{node}\b", netlist, re.S)
     return f"{array}.{name}_{node}" if flat else f"{array}.{name}.{node}"
 
 
-def offset_devices(array, gate, offsets, reference, netlist):
+def offset_devices(array, gate, offsets, reference, flat):
     """Extra trim units beside chosen cells, standing in for a seeded mismatch (counts in LSB units)."""
     lines = []
     for cell, units in list(enumerate(offsets)) + [("ref", reference)]:
         if units:
             name = "ref" if cell == "ref" else f"c{cell}"
-            lines.append(f"XOFFSET_{name} {cell_node(array, 'x' + name, 'n1', netlist)} {gate} 0 0 "
+            lines.append(f"XOFFSET_{name} {cell_node(array, 'x' + name, 'n1', flat)} {gate} 0 0 "
                          f"sky130_fd_pr__nfet_01v8 W=0.42 L=1 m={units} AD=0.1218 AS=0.1218 PD=1.42 PS=1.42")
     return lines
 
 
-def search_control(array, netlist, select_param="sel{cell}", before_op=(), after_op=()):
+def search_control(array, flat, select_param="sel{cell}", before_op=(), after_op=()):
     """The FSM's search unrolled into ngspice control lines: MSB first, a bit kept while CAL sits above CALREF.
 
     after_op lines follow every trial's operating point, with {cell} and {bit} filled in.
@@ -68,7 +78,7 @@ def search_control(array, netlist, select_param="sel{cell}", before_op=(), after
             if bit != BITS - 1:
                 lines.append(f"alterparam t{cell}_{bit} = 1")
             lines += ["reset", *before_op, "op",
-                      f"echo \"n1_c{cell}_b{bit} = $&v({cell_node(array, f'xc{cell}', 'n1', netlist)})\"",
+                      f"echo \"n1_c{cell}_b{bit} = $&v({cell_node(array, f'xc{cell}', 'n1', flat)})\"",
                       "let margin = (v(cal) - v(calref)) * 1e3",
                       f"echo \"margin_mv_c{cell}_b{bit} = $&margin\"",
                       "let keep = v(cal) gt v(calref)",

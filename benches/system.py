@@ -24,7 +24,7 @@ WINDOW = 128e-9               # eight periods of the 6,2,2,6 pattern, 56 of the 
 IMAGE_HZ = 437.5e6
 
 
-def search_deck(header, netlist):
+def search_deck(header, netlist, flat):
     """Array, gate network and comparator parked as in the FSM's search, with the same offsets."""
     selects = " ".join(f"sel{cell}=0" for cell in range(bench.CELLS))
     lines = [
@@ -48,16 +48,15 @@ def search_deck(header, netlist):
     lines += [f"VSWN{cell} swn{cell} 0 {{(1-sel{cell})*vdd}}" for cell in range(bench.CELLS)]
     lines += [f"VSEL{cell} sel{cell} 0 {{sel{cell}*vdd}}" for cell in range(bench.CELLS)]
     lines += bench.trim_sources()
-    cells = pathlib.Path(netlist).read_text()
-    lines += bench.offset_devices("xarray", "g", OFFSETS, REFERENCE_OFFSET, cells)
+    lines += bench.offset_devices("xarray", "g", OFFSETS, REFERENCE_OFFSET, flat)
     lines += [".control", "save v(g)", "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n",
               "echo \"crest_v = $&crest\"", "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
-    lines += bench.search_control("xarray", cells)
+    lines += bench.search_control("xarray", flat)
     lines += ["quit", ".endc", ".end"]
     return lines
 
 
-def system_deck(header, netlist, logic):
+def system_deck(header, netlist, flat, logic):
     data = " ".join(f"d{cell}" for cell in range(bench.CELLS - 1, -1, -1))
     lines = [
         "* Ganrz system bench, calibration and transmit",
@@ -96,7 +95,7 @@ def system_deck(header, netlist, logic):
         else:
             source = "0"
         lines += [f"VD{cell} d{cell}s 0 {source}", f"RD{cell} d{cell}s d{cell} 50"]
-    lines += bench.offset_devices("xcore.xarray", "xcore.g", OFFSETS, REFERENCE_OFFSET, pathlib.Path(netlist).read_text())
+    lines += bench.offset_devices("xcore.xarray", "xcore.g", OFFSETS, REFERENCE_OFFSET, flat)
     trims = " ".join(f"v(xcore.{bench.trim_node(cell, bit)})" for cell in range(bench.CELLS) for bit in range(bench.BITS))
     start = STOP - 1e-9 - WINDOW
     lines += [
@@ -138,9 +137,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        search = bench.run(folder, "search", search_deck(header, netlist))
+        flat = bench.array_extracted(pathlib.Path(netlist).read_text())
+        search = bench.run(folder, "search", search_deck(header, netlist, flat))
         expected = bench.codes_from(search)
-        log = bench.run(folder, "system", system_deck(header, netlist, logic_include(folder)))
+        log = bench.run(folder, "system", system_deck(header, netlist, flat, logic_include(folder)))
         found = [int(bench.figure(log, f"fsm_code_{cell}")) for cell in range(bench.CELLS)]
         cal_time = bench.figure(log, "fsm_cal_time_us")
         power = bench.figure(log, "power_mw")

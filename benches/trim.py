@@ -9,7 +9,6 @@ to split a charge error into what the search left and what the crest-to-charge t
 
 import os
 import pathlib
-import re
 import sys
 
 import ganrz_bench as bench
@@ -99,26 +98,15 @@ def charge_run(tag):
     return lines
 
 
-def crest_transmit(tag, netlist):
+def crest_transmit(tag, flat):
     """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN."""
     lines = []
     for cell in range(bench.CELLS):
         lines += [f"alterparam on{cell} = 1", "reset", "op",
                   "let current = -i(vamp)", f"echo \"crest_tx_{tag}_{cell} = $&current\"",
-                  f"echo \"n1_tx_{tag}_{cell} = $&v({bench.cell_node('xarray', f'xc{cell}', 'n1', netlist)})\"",
+                  f"echo \"n1_tx_{tag}_{cell} = $&v({bench.cell_node('xarray', f'xc{cell}', 'n1', flat)})\"",
                   f"alterparam on{cell} = 0"]
     return lines
-
-
-def array_extracted(netlist):
-    """Whether the array is an extraction (one flat subcircuit) rather than the schematic's row of unit cells."""
-    body = re.search(r"(?ims)^\.subckt\s+ganrz_array\b.*?^\.ends\b", netlist)
-    if not body:
-        raise bench.BenchError("the netlist has no ganrz_array")
-    text = re.sub(r"\n\+", " ", body[0])
-    models = [[word for word in line.split() if "=" not in word][-1].lower()
-              for line in text.splitlines()[1:] if line[:1].lower() == "x"]
-    return "ganrz_cell" not in models
 
 
 def parked(log, codes, name):
@@ -137,26 +125,28 @@ def parked(log, codes, name):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        extracted = bench.array_extracted(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    except bench.BenchError as problem:
+        sys.exit(f"trim bench: {problem}")
     lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)",
               "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
               "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
-    lines += bench.search_control("xarray", netlist, after_op=[
+    lines += bench.search_control("xarray", extracted, after_op=[
         "let current = i(vical)", "echo \"crest_park_c{cell}_b{bit} = $&current\"",
         "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""])
     lines += ["alterparam park = 0", "alterparam tx = 1"]
-    lines += crest_transmit("trimmed", netlist)
+    lines += crest_transmit("trimmed", extracted)
     lines += ["alterparam rpark = 1e12"]
     lines += charge_run("trimmed")
 
     lines += [f"alterparam t{cell}_{bit} = {int(bit == bench.BITS - 1)}" for cell in range(bench.CELLS) for bit in range(bench.BITS)]
     lines += charge_run("untrimmed")
     lines += ["alterparam rpark = 1e-3"]
-    lines += crest_transmit("untrimmed", netlist)
+    lines += crest_transmit("untrimmed", extracted)
     lines += ["quit", ".endc", ".end"]
     try:
-        extracted = array_extracted(netlist)
         log = bench.run(folder, "trim", lines)
         codes = bench.codes_from(log)
         charges = {tag: cells.read_figures(log, f"charge_{tag}_") for tag in ("trimmed", "untrimmed")}
