@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch clean
+.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch dither plots clean
 
 all: rtl
 
@@ -55,6 +55,16 @@ mismatch: layout
 			|| echo "mismatch: signoff sim ended non-zero at $$corner (a sample over the row, or a failed run)"; \
 	done
 	python3 benches/mismatch.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS))
+
+# the model's SNDR and SFDR against the modulator's dither, ideal cells; not run by CI
+dither: setup
+	python3 -m ganrz.dither --out build/dither
+	cp build/dither/dither.png doc/dither.png
+
+# datasheet plots from the model bench's parameter files of a sign-off run
+RUN ?= build/signoff/ganrz
+plots: setup
+	python3 -m ganrz.plots $(RUN) --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,445 @@
+"""Behavioural model of the Ganrz core at the 437.5 MHz image."""
+
+import dataclasses
+import itertools
+import json
+import math
+import sys
+
+import numpy as np
+
+from ganrz.spectrum import MeasurementError
+
+CELLS = 8
+MID_LEVEL = CELLS // 2
+AMPLITUDE = MID_LEVEL * 10 ** (-3 / 20)          # -3 dBFS, in levels
+BAND_CENTRE_HZ = 437.5e6
+BAND_HALF_WIDTH_HZ = 2e6
+JITTER_S = 1e-12
+LOAD_OHM = 50.0
+RECORD_SAMPLES = 2 ** 15
+OFFSETS_HZ = tuple(float(offset) for offset in np.linspace(-1.95e6, 1.95e6, 13))
+PHASES_DEG = (0.0, 45.0)
+IMAGE_PATTERN = (6, 2, 2, 6)
+
+
+class ParameterError(ValueError):
+    """The parameter file cannot feed the model."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    lo_hz: float
+    sample_hz: float
+    charge_trimmed: np.ndarray          # C per LO period, one a cell
+    charge_untrimmed: np.ndarray
+    pulse_current: np.ndarray           # one cell over one LO period from the zero point, shape only
+    edge_offset: np.ndarray             # s about the zero point
+    rise_fraction: np.ndarray
+    fall_fraction: np.ndarray
+    noise_psd: float                    # one cell at the crest, A^2/Hz
+    noise_duty: float
+    balun_frequency: np.ndarray
+    balun_transfer: np.ndarray          # ohm, complex
+    image_transistor_dbm: float = math.nan
+    corner: str = ""
+    seed: int = 0
+    array: str = ""
+    codes: tuple = ()
+
+    @property
+    def periods_per_sample(self):
+        return round(self.lo_hz / self.sample_hz)
+
+
+def ideal_parameters(charge=0.85e-12, noise_psd=0.0):
+    """Equal cells with the budget's pulse (square law over half a period), ideal edges and a flat 100 ohm balun."""
+    lo_hz = 500e6
+    phase = 2 * np.pi * np.arange(64) / 64
+    pulse = np.clip(-np.cos(phase), 0, None) ** 2
+    charges = np.full(CELLS, charge)
+    return Parameters(
+        lo_hz=lo_hz, sample_hz=lo_hz / 2,
+        charge_trimmed=charges, charge_untrimmed=charges, pulse_current=pulse,
+        edge_offset=np.array([-150e-12, 0.0, 150e-12]), rise_fraction=np.zeros(3), fall_fraction=np.zeros(3),
+        noise_psd=noise_psd, noise_duty=0.25,
+        balun_frequency=np.array([430e6, 437.5e6, 445e6]), balun_transfer=np.full(3, 25 * math.sqrt(2), complex),
+        corner="ideal", array="ideal")
+
+
+# parameter file
+
+def _field(table, key, where):
+    if not isinstance(table, dict):
+        raise ParameterError(f"{where or 'the file'} is not a JSON object")
+    if key not in table:
+        raise ParameterError(f"{where}{key} is missing")
+    return table[key]
+
+
+def _real(value, name, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name} is not a finite number: {value!r}")
+    if positive and value <= 0:
+        raise ParameterError(f"{name} must be positive, got {value!r}")
+    return float(value)
+
+
+def _reals(value, name, length=None, at_least=None, positive=False):
+    if not isinstance(value, list):
+        raise ParameterError(f"{name} is not a list")
+    if length is not None and len(value) != length:
+        raise ParameterError(f"{name} holds {len(value)} values, expected {length}")
+    if at_least is not None and len(value) < at_least:
+        raise ParameterError(f"{name} holds {len(value)} values, expected at least {at_least}")
+    return np.array([_real(item, f"{name}[{index}]", positive) for index, item in enumerate(value)])
+
+
+def _increasing(values, name):
+    if np.any(np.diff(values) <= 0):
+        raise ParameterError(f"{name} must increase")
+    return values
+
+
+def load_parameters(path):
+    """Read the model bench's parameter file, refusing anything incomplete or not finite."""
+    try:
+        with open(path) as file:
+            tree = json.load(file)
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path} is not JSON: {error}") from None
+
+    def get(key, table=tree, where=""):
+        return _field(table, key, where)
+
+    lo_hz = _real(get("lo_hz"), "lo_hz", positive=True)
+    sample_hz = _real(get("sample_hz"), "sample_hz", positive=True)
+    if abs(lo_hz / sample_hz - 2) > 1e-9:
+        raise ParameterError(f"the model takes two LO periods a sample, got lo_hz/sample_hz = {lo_hz / sample_hz:g}")
+
+    codes = get("codes")
+    if (not isinstance(codes, list) or len(codes) != CELLS
+            or not all(isinstance(code, int) and not isinstance(code, bool) and 0 <= code <= 31 for code in codes)):
+        raise ParameterError(f"codes must be {CELLS} integers from 0 to 31, got {codes!r}")
+
+    pulse = get("pulse")
+    period = _real(get("period_s", pulse, "pulse."), "pulse.period_s", positive=True)
+    if abs(period * lo_hz - 1) > 1e-6:
+        raise ParameterError(f"pulse.period_s is {period:g} s, not one LO period")
+    current = _reals(get("current_a", pulse, "pulse."), "pulse.current_a", at_least=32)
+    if current.sum() <= 0:
+        raise ParameterError("pulse.current_a carries no charge")
+
+    edge = get("edge")
+    offset = _increasing(_reals(get("offset_s", edge, "edge."), "edge.offset_s", at_least=3), "edge.offset_s")
+    if not offset[0] <= 0 <= offset[-1]:
+        raise ParameterError("edge.offset_s must include the zero point")
+    rise = _reals(get("rise_fraction", edge, "edge."), "edge.rise_fraction", length=len(offset))
+    fall = _reals(get("fall_fraction", edge, "edge."), "edge.fall_fraction", length=len(offset))
+
+    noise = get("noise")
+    _real(get("frequency_hz", noise, "noise."), "noise.frequency_hz", positive=True)
+    psd = _real(get("current_psd_a2_hz", noise, "noise."), "noise.current_psd_a2_hz", positive=True)
+    duty = _real(get("duty", noise, "noise."), "noise.duty", positive=True)
+    if duty > 1:
+        raise ParameterError(f"noise.duty must lie in (0, 1], got {duty!r}")
+
+    balun = get("balun")
+    frequency = _increasing(_reals(get("frequency_hz", balun, "balun."), "balun.frequency_hz", at_least=3,
+                                   positive=True), "balun.frequency_hz")
+    low, high = BAND_CENTRE_HZ - BAND_HALF_WIDTH_HZ, BAND_CENTRE_HZ + BAND_HALF_WIDTH_HZ
+    if frequency[0] > low or frequency[-1] < high:
+        raise ParameterError(f"balun.frequency_hz must span {low:g} to {high:g} Hz")
+    real = _reals(get("transfer_real_ohm", balun, "balun."), "balun.transfer_real_ohm", length=len(frequency))
+    imaginary = _reals(get("transfer_imag_ohm", balun, "balun."), "balun.transfer_imag_ohm", length=len(frequency))
+    if np.any(np.hypot(real, imaginary) == 0):
+        raise ParameterError("the balun transfer is zero at a listed frequency")
+
+    corner = get("corner")
+    array = get("array")
+    if not isinstance(corner, str) or array not in ("extracted", "schematic"):
+        raise ParameterError(f"corner must be text and array 'extracted' or 'schematic', got {corner!r}, {array!r}")
+    seed = get("seed")
+    if isinstance(seed, bool) or not isinstance(seed, int):
+        raise ParameterError(f"seed is not an integer: {seed!r}")
+
+    return Parameters(
+        lo_hz=lo_hz, sample_hz=sample_hz,
+        charge_trimmed=_reals(get("charge_trimmed_c"), "charge_trimmed_c", length=CELLS, positive=True),
+        charge_untrimmed=_reals(get("charge_untrimmed_c"), "charge_untrimmed_c", length=CELLS, positive=True),
+        pulse_current=current, edge_offset=offset, rise_fraction=rise, fall_fraction=fall,
+        noise_psd=psd, noise_duty=duty,
+        balun_frequency=frequency, balun_transfer=real + 1j * imaginary,
+        image_transistor_dbm=_real(get("image_transistor_dbm"), "image_transistor_dbm"),
+        corner=corner, seed=seed, array=array, codes=tuple(codes))
+
+
+# modulator
+
+def modulate(signal, dither_lsb=0.25, seed=1):
+    """Nine-level band-pass error feedback, V = U + (1 + z^-2) E, as levels 0 to 8."""
+    rng = np.random.default_rng(seed)
+    dither = rng.uniform(-dither_lsb, dither_lsb, len(signal))
+    levels = np.empty(len(signal), dtype=int)
+    last_error, error_before = 0.0, 0.0
+
+    # Without dither the loop idle-tones, giving 47.7 dB SNDR at the band centre and a tone
+    # at f_s/2 - f_in near -57 dBc at the band edges. The dither is added ahead of the
+    # quantiser but inside E, so 1 + z^-2 shapes it out of the band with the rest of E.
+    for n, (u, d) in enumerate(zip(np.asarray(signal, float).tolist(), dither.tolist())):
+        wanted = u + error_before
+        level = min(max(math.floor(wanted + d + 0.5), 0), CELLS)
+        error_before, last_error = last_error, level - wanted
+        levels[n] = level
+    return levels
+
+
+def tone_signal(samples, cycles, phase_deg, amplitude=AMPLITUDE):
+    """A coherent input tone about the mid level, cycles periods in the record."""
+    n = np.arange(samples)
+    return MID_LEVEL + amplitude * np.cos(2 * np.pi * cycles * n / samples + math.radians(phase_deg))
+
+
+# cells
+
+def thermometer(levels):
+    """d_k[n]: level L turns on cells 0 to L-1 (on steers the cell to OUTP)."""
+    return np.arange(CELLS)[None, :] < np.asarray(levels)[:, None]
+
+
+def sample_charge(levels, charges):
+    """Differential charge of one LO period in each sample, sum over k of (2 d_k - 1) Q_k."""
+    charges = np.asarray(charges, float)
+    return np.where(thermometer(levels), charges, -charges).sum(axis=1)
+
+
+def edge_charge(levels, charges, parameters, jitter_s=0.0, rng=None):
+    """Differential charge that the data edges add at the start of each sample; the record wraps round."""
+    on = thermometer(levels)
+    before = np.roll(on, 1, axis=0)
+    rising = np.where(on & ~before, charges, 0.0).sum(axis=1)
+    falling = np.where(before & ~on, charges, 0.0).sum(axis=1)
+    offset = np.zeros(len(on)) if not jitter_s else jitter_s * rng.standard_normal(len(on))
+    rise = np.interp(offset, parameters.edge_offset, parameters.rise_fraction)
+    fall = np.interp(offset, parameters.edge_offset, parameters.fall_fraction)
+
+    # the cell's charge is conserved, so whatever OUTP gains at an edge OUTN loses
+    return 2 * (rising * rise + falling * fall)
+
+
+def pulse_component(parameters, frequency):
+    """Fourier component of a unit-charge pulse at each frequency."""
+    steps = len(parameters.pulse_current)
+    times = np.arange(steps) / (steps * parameters.lo_hz)
+    rotation = np.exp(-2j * np.pi * np.outer(np.atleast_1d(frequency), times))
+    return (rotation * parameters.pulse_current).sum(axis=1) / parameters.pulse_current.sum()
+
+
+def band_current(period_charge, edges, parameters, low_hz, high_hz, jitter_s=0.0, rng=None):
+    """Complex Fourier coefficients (A) of i(OUTP) - i(OUTN) on the record's bins from low to high.
+
+    period_charge holds c_m for every LO period, edges the edge charge at the start of every sample.
+    """
+    periods = len(period_charge)
+    record = periods / parameters.lo_hz
+    bins = np.arange(math.ceil(low_hz * record - 1e-6), math.floor(high_hz * record + 1e-6) + 1)
+    if bins[0] < 0 or bins[-1] >= periods:
+        raise MeasurementError(f"{low_hz:g} to {high_hz:g} Hz lies outside the LO rate")
+    frequency = bins / record
+
+    # Each period's jitter moves its pulse in time. We take the phase at the band centre,
+    # because across 4 MHz it changes by less than 1% of an already small term.
+    charge = np.asarray(period_charge, complex)
+    if jitter_s:
+        shift = jitter_s * rng.standard_normal(periods)
+        charge = charge * np.exp(-2j * np.pi * 0.5 * (low_hz + high_hz) * shift)
+
+    edge_sequence = np.zeros(periods)
+    edge_sequence[::parameters.periods_per_sample] = edges
+    current = pulse_component(parameters, frequency) * np.fft.fft(charge)[bins] + np.fft.fft(edge_sequence)[bins]
+    return frequency, current / record
+
+
+def transfer(parameters, frequency):
+    """Balun transfer (ohm) interpolated across the band."""
+    real = np.interp(frequency, parameters.balun_frequency, parameters.balun_transfer.real)
+    imaginary = np.interp(frequency, parameters.balun_frequency, parameters.balun_transfer.imag)
+    return real + 1j * imaginary
+
+
+def load_power(parameters, frequency, current):
+    """Power (W) of each line into 50 ohm after the balun."""
+    return 2 * np.abs(transfer(parameters, frequency) * current) ** 2 / LOAD_OHM
+
+
+def thermal_psd(parameters):
+    """Estimate of the differential current noise density (A^2/Hz) of eight cells.
+
+    ngspice has no periodic noise analysis, so one cell's density at the crest is scaled by its duty.
+    """
+    return CELLS * parameters.noise_duty * parameters.noise_psd
+
+
+def add_thermal_noise(parameters, frequency, current, record, rng):
+    """White noise of the estimated density on each bin; a bin's mean-square is the density times 1/record."""
+    if not parameters.noise_psd:
+        return current
+    scale = math.sqrt(thermal_psd(parameters) / record / 4)
+    return current + scale * (rng.standard_normal(len(frequency)) + 1j * rng.standard_normal(len(frequency)))
+
+
+# measurement
+
+def band_figures(frequency, power, tone_hz, centre_hz=BAND_CENTRE_HZ, half_width_hz=BAND_HALF_WIDTH_HZ):
+    """SNDR (tone against everything else in band) and SFDR (against the largest other bin), in dB."""
+    frequency, power = np.asarray(frequency, float), np.asarray(power, float)
+    if frequency.shape != power.shape or frequency.ndim != 1:
+        raise MeasurementError("frequency and power must be two equal, one-dimensional arrays")
+    if not (np.all(np.isfinite(power)) and np.all(power >= 0)):
+        raise MeasurementError("a bin's power is negative or not finite")
+    inside = np.flatnonzero(np.abs(frequency - centre_hz) <= half_width_hz * (1 + 1e-9))
+    if inside.size < 3:
+        raise MeasurementError(f"fewer than three bins within {half_width_hz:g} Hz of {centre_hz:g} Hz")
+    spacing = np.min(np.diff(frequency[inside]))
+    tone = inside[np.argmin(np.abs(frequency[inside] - tone_hz))]
+    if abs(frequency[tone] - tone_hz) > spacing / 2 or power[tone] <= 0:
+        raise MeasurementError(f"no tone at {tone_hz:g} Hz within the band")
+    others = power[inside[inside != tone]]
+    if others.max() <= 0:
+        raise MeasurementError("the band holds nothing but the tone")
+    return 10 * math.log10(power[tone] / others.sum()), 10 * math.log10(power[tone] / others.max())
+
+
+def worst(cases):
+    """The case with the lowest figure, from (figure, offset_hz, phase_deg) tuples."""
+    cases = list(cases)
+    if not cases:
+        raise MeasurementError("no cases to pick from")
+    for case in cases:
+        if not math.isfinite(case[0]):
+            raise MeasurementError(f"a case has no finite figure: {case!r}")
+    return min(cases, key=lambda case: case[0])
+
+
+# tone sweep
+
+def input_cycles(offset_hz, samples, sample_hz):
+    """Whole input periods in the record for a tone at f_s/4 + offset."""
+    return samples // 4 + round(offset_hz * samples / sample_hz)
+
+
+def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz=BAND_HALF_WIDTH_HZ):
+    """Output current bins around the band centre for one modulated record, with jitter and noise."""
+    samples = len(levels)
+    record = samples / parameters.sample_hz
+    jitter_rng, edge_rng, noise_rng = (np.random.default_rng([*stream, part]) for part in range(3))
+    edges = edge_charge(levels, charges, parameters, jitter_s, edge_rng)
+    periods = np.repeat(sample_charge(levels, charges), parameters.periods_per_sample)
+    frequency, current = band_current(periods, edges, parameters, BAND_CENTRE_HZ - span_hz,
+                                      BAND_CENTRE_HZ + span_hz, jitter_s, jitter_rng)
+    return frequency, add_thermal_noise(parameters, frequency, current, record, noise_rng)
+
+
+def sweep(parameters, charge_sets, dither_lsb=0.25, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES,
+          offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG):
+    """Worst SNDR and SFDR cases over the tone sweep, one (sndr, sfdr) pair for each set of charges.
+
+    A case is (figure, offset_hz, phase_deg); the input tone sits at f_s/4 + offset and its image
+    at f_LO - f_s/4 - offset. Every charge set sees the same modulator, jitter and noise draws.
+    """
+    found = [([], []) for _ in charge_sets]
+    for index, (offset_hz, phase_deg) in enumerate(itertools.product(offsets_hz, phases_deg)):
+        cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
+        levels = modulate(tone_signal(samples, cycles, phase_deg), dither_lsb, seed=[seed, index])
+        tone_hz = parameters.lo_hz - cycles * parameters.sample_hz / samples
+        for charges, (sndr, sfdr) in zip(charge_sets, found):
+            frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s)
+            figure = band_figures(frequency, load_power(parameters, frequency, current), tone_hz)
+            sndr.append((figure[0], offset_hz, phase_deg))
+            sfdr.append((figure[1], offset_hz, phase_deg))
+    return [(worst(sndr), worst(sfdr)) for sndr, sfdr in found]
+
+
+def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=0.25, seed=1, span_hz=10e6,
+                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
+    """Spectrum of i(OUTP) - i(OUTN) around 437.5 MHz for one tone, as (frequency in Hz, level in dBc).
+
+    The balun is left out because the parameter file gives its transfer only near the band.
+    """
+    cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
+    levels = modulate(tone_signal(samples, cycles, phase_deg), dither_lsb, seed=[seed, 0])
+    tone_hz = parameters.lo_hz - cycles * parameters.sample_hz / samples
+    charges = parameters.charge_trimmed if trimmed else parameters.charge_untrimmed
+    frequency, current = tone_current(parameters, levels, charges, (seed, 0), jitter_s, span_hz)
+    power = np.abs(current) ** 2
+    tone = np.argmin(np.abs(frequency - tone_hz))
+    return frequency, 10 * np.log10(np.maximum(power / power[tone], 1e-30))
+
+
+# image
+
+def image_current(parameters, charges=None):
+    """Fourier coefficient (A, half the peak) of i(OUTP) - i(OUTN) at 437.5 MHz for the 6,2,2,6 pattern."""
+    charges = parameters.charge_trimmed if charges is None else np.asarray(charges, float)
+    levels = np.tile(IMAGE_PATTERN, 16)
+    periods = np.repeat(sample_charge(levels, charges), parameters.periods_per_sample)
+    edges = edge_charge(levels, charges, parameters)
+    frequency, current = band_current(periods, edges, parameters, BAND_CENTRE_HZ, BAND_CENTRE_HZ)
+    return frequency[0], current[0]
+
+
+def image_dbm(parameters, charges=None):
+    """The pattern's 437.5 MHz line through the balun into 50 ohm."""
+    frequency, current = image_current(parameters, charges)
+    return 10 * math.log10(load_power(parameters, frequency, current) / 1e-3)
+
+
+def thermal_snr_db(parameters):
+    """Estimate: the -3 dBFS image against the in-band thermal noise of eight cells."""
+    if not parameters.noise_psd:
+        return math.inf
+    _, current = image_current(parameters)
+    signal = 2 * abs(current) ** 2
+    return 10 * math.log10(signal / (thermal_psd(parameters) * 2 * BAND_HALF_WIDTH_HZ))
+
+
+def figures(parameters, dither_lsb=0.25, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
+    """Every model figure: worst-case SNDR and SFDR trimmed and untrimmed, image level and thermal estimate."""
+    (trimmed_sndr, trimmed_sfdr), (untrimmed_sndr, untrimmed_sfdr) = sweep(
+        parameters, [parameters.charge_trimmed, parameters.charge_untrimmed], dither_lsb, seed, jitter_s, samples)
+    result = {"image_model_dbm": image_dbm(parameters), "thermal_snr_db": thermal_snr_db(parameters)}
+    for name, (figure, offset_hz, phase_deg) in (("sndr", trimmed_sndr), ("sfdr", trimmed_sfdr),
+                                                 ("sndr_untrimmed", untrimmed_sndr),
+                                                 ("sfdr_untrimmed", untrimmed_sfdr)):
+        result[f"{name}_db"] = figure
+        result[f"{name}_offset_hz"] = offset_hz
+        result[f"{name}_phase_deg"] = phase_deg
+    return result
+
+
+FIGURE_ORDER = ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "image_model_dbm", "thermal_snr_db",
+                "sndr_offset_hz", "sndr_phase_deg", "sfdr_offset_hz", "sfdr_phase_deg",
+                "sndr_untrimmed_offset_hz", "sndr_untrimmed_phase_deg",
+                "sfdr_untrimmed_offset_hz", "sfdr_untrimmed_phase_deg")
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python3 -m ganrz.model PARAMETERS.json", file=sys.stderr)
+        return 2
+    try:
+        result = figures(load_parameters(arguments[0]))
+    except (ParameterError, MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name in FIGURE_ORDER:
+        print(f"{name} = {result[name]:.6g}")
+    print("thermal_snr_db is an estimate: one cell's .noise density at the crest, scaled by its duty")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
