@@ -16,6 +16,8 @@ AMPLITUDE = MID_LEVEL * 10 ** (-3 / 20)          # -3 dBFS, in levels
 BAND_CENTRE_HZ = 437.5e6
 BAND_HALF_WIDTH_HZ = 2e6
 JITTER_S = 1e-12
+# in-loop dither, uniform within +-0.3 LSB: the dither sweep gives more SNDR and SFDR there than at +-0.25
+DITHER_LSB = 0.3
 LOAD_OHM = 50.0
 RECORD_SAMPLES = 2 ** 15
 OFFSETS_HZ = tuple(float(offset) for offset in np.linspace(-1.95e6, 1.95e6, 13))
@@ -178,7 +180,7 @@ def load_parameters(path):
 
 # modulator
 
-def modulate(signal, dither_lsb=0.25, seed=1):
+def modulate(signal, dither_lsb=DITHER_LSB, seed=1):
     """Nine-level band-pass error feedback, V = U + (1 + z^-2) E, as levels 0 to 8."""
     rng = np.random.default_rng(seed)
     dither = rng.uniform(-dither_lsb, dither_lsb, len(signal))
@@ -342,7 +344,7 @@ def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz
     return frequency, add_thermal_noise(parameters, frequency, current, record, noise_rng)
 
 
-def sweep(parameters, charge_sets, dither_lsb=0.25, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES,
+def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES,
           offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG):
     """Worst SNDR and SFDR cases over the tone sweep, one (sndr, sfdr) pair for each set of charges.
 
@@ -362,7 +364,7 @@ def sweep(parameters, charge_sets, dither_lsb=0.25, seed=1, jitter_s=JITTER_S, s
     return [(worst(sndr), worst(sfdr)) for sndr, sfdr in found]
 
 
-def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=0.25, seed=1, span_hz=10e6,
+def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_LSB, seed=1, span_hz=10e6,
                     trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
     """Spectrum of i(OUTP) - i(OUTN) around 437.5 MHz for one tone, as (frequency in Hz, level in dBc).
 
@@ -405,7 +407,7 @@ def thermal_snr_db(parameters):
     return 10 * math.log10(signal / (thermal_psd(parameters) * 2 * BAND_HALF_WIDTH_HZ))
 
 
-def figures(parameters, dither_lsb=0.25, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
+def figures(parameters, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
     """Every model figure: worst-case SNDR and SFDR trimmed and untrimmed, image level and thermal estimate."""
     (trimmed_sndr, trimmed_sfdr), (untrimmed_sndr, untrimmed_sfdr) = sweep(
         parameters, [parameters.charge_trimmed, parameters.charge_untrimmed], dither_lsb, seed, jitter_s, samples)
