@@ -1,7 +1,8 @@
 // Ganrz calibration sequencer. After reset it restores the gate to its DC level, samples the
 // crest of the gate waveform, parks the gate at that crest and runs a 5-bit successive search,
 // MSB first, on each cell's trim against the reference cell. It then brings the gate back to
-// its DC level and raises done. Every step lasts eight clocks, so the logic has one clock.
+// its DC level and raises done. Every step lasts eight clocks, and the end of a step, its
+// decision and comp are registered a clock early, so the trim takes one mux a bit at the step end.
 `timescale 1ns / 1ps
 
 module ganrz_cal #(
@@ -30,76 +31,102 @@ module ganrz_cal #(
     typedef enum logic [2:0] {RESTORE, SAMPLE, PARK, SELECT, SEARCH, UNPARK, DONE} phase_t;
 
     localparam logic [BITS-1:0] MID_CODE = 1 << (BITS - 1);
+    localparam logic [CELLS*BITS-1:0] CELL_MSBS = {CELLS{MID_CODE}};
 
     phase_t phase;
     logic [1:0] reset_sync;
     logic [2:0] tick;
     logic [3:0] steps;
-    logic [$clog2(CELLS)-1:0] cell_index;
-    logic [$clog2(BITS)-1:0] bit_index;
+    logic running;
+    logic step_end;
+    logic last_step;
+    logic decide;
+    logic weaker;
+    logic [CELLS-1:0] cell_mask;
+    logic [BITS-1:0] bit_mask;
+    logic [CELLS*BITS-1:0] trial_mask;
+    logic [CELLS*BITS-1:0] next_mask;
 
     wire reset_n = reset_sync[1];
-    wire step_end = tick == 3'd7;
-    wire [$clog2(CELLS*BITS)-1:0] trial = cell_index * BITS + bit_index;
+    wire search_ending = phase == SEARCH && tick == 3'd6;
+
+    // trial bit, and the next one lower in the same cell or at the MSB of the next cell
+    always_comb
+        for (int index = 0; index < CELLS; index++)
+            trial_mask[index * BITS +: BITS] = cell_mask[index] ? bit_mask : '0;
+    assign next_mask = trial_mask >> 1 & ~CELL_MSBS | trial_mask << (2 * BITS - 1) & CELL_MSBS;
 
     // reset released synchronously to the clock
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= '0;
         else reset_sync <= {reset_sync[0], 1'b1};
 
-    // phase sequencing, one decision per step
+    // phase sequencing
+    // running stops the sequencer at DONE. We keep it as its own flip-flop because phase != DONE,
+    // decoded from the one-hot state that synthesis chooses, was the slowest path at the slow corner.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase <= RESTORE;
+            running <= 1'b1;
             tick <= '0;
             steps <= '0;
-            cell_index <= '0;
-            bit_index <= '0;
-            trim <= {CELLS{MID_CODE}};
-        end else if (phase != DONE) begin
+            step_end <= 1'b0;
+            last_step <= 1'b0;
+        end else if (running) begin
             tick <= tick + 3'd1;
+
+            // step end and last step, one clock ahead
+            step_end <= tick == 3'd6;
+            case (phase)
+                RESTORE: last_step <= steps == RESTORE_STEPS - 1;
+                SAMPLE: last_step <= steps == SAMPLE_STEPS - 1;
+                PARK: last_step <= steps == PARK_STEPS - 1;
+                SEARCH: last_step <= bit_mask[0];
+                UNPARK: last_step <= steps == UNPARK_STEPS - 1;
+                default: last_step <= 1'b1;
+            endcase
+
             if (step_end) begin
-                steps <= steps + 4'd1;
-                case (phase)
-                    RESTORE:
-                        if (steps == RESTORE_STEPS - 1) begin
-                            phase <= SAMPLE;
-                            steps <= '0;
+                steps <= last_step ? '0 : steps + 4'd1;
+                if (last_step)
+                    case (phase)
+                        RESTORE: phase <= SAMPLE;
+                        SAMPLE: phase <= PARK;
+                        PARK: phase <= SELECT;
+                        SELECT: phase <= SEARCH;
+                        SEARCH:
+                            if (cell_mask[CELLS-1]) phase <= UNPARK;
+                            else phase <= SELECT;
+                        UNPARK: begin
+                            phase <= DONE;
+                            running <= 1'b0;
                         end
-                    SAMPLE:
-                        if (steps == SAMPLE_STEPS - 1) begin
-                            phase <= PARK;
-                            steps <= '0;
-                        end
-                    PARK:
-                        if (steps == PARK_STEPS - 1) begin
-                            phase <= SELECT;
-                            cell_index <= '0;
-                            bit_index <= BITS - 1;
-                            trim[0 +: BITS] <= MID_CODE;
-                        end
-                    SELECT:
-                        phase <= SEARCH;
-                    SEARCH: begin
-                        // keep the trial bit while the cell_index is still weaker, then try the next one
-                        if (!comp) trim[trial] <= 1'b0;
-                        if (bit_index != 0) begin
-                            bit_index <= bit_index - 1'b1;
-                            trim[trial - 1'b1] <= 1'b1;
-                        end else if (cell_index != CELLS - 1) begin
-                            phase <= SELECT;
-                            cell_index <= cell_index + 1'b1;
-                            bit_index <= BITS - 1;
-                            trim[(cell_index + 1) * BITS +: BITS] <= MID_CODE;
-                        end else begin
-                            phase <= UNPARK;
-                            steps <= '0;
-                        end
-                    end
-                    UNPARK:
-                        if (steps == UNPARK_STEPS - 1) phase <= DONE;
-                    default: ;
-                endcase
+                        default: ;
+                    endcase
+            end
+        end
+    end
+
+    // successive search, one-hot cell and bit
+    // The search starts from its reset state at cell 0's MSB, so the park step loads nothing.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            decide <= 1'b0;
+            weaker <= 1'b0;
+            cell_mask <= CELLS'(1);
+            bit_mask <= MID_CODE;
+            trim <= CELL_MSBS;
+        end else begin
+            // comp is captured three clocks after the strobe rises and used a clock later, so the
+            // port drives one flip-flop instead of the forty trim bits.
+            decide <= search_ending;
+            if (search_ending) weaker <= comp;
+
+            // keep the trial bit while the cell is still weaker, then try the next one
+            if (decide) begin
+                trim <= (weaker ? trim : trim & ~trial_mask) | next_mask;
+                bit_mask <= {bit_mask[0], bit_mask[BITS-1:1]};
+                if (bit_mask[0]) cell_mask <= cell_mask << 1;
             end
         end
     end
@@ -124,7 +151,7 @@ module ganrz_cal #(
             hold <= phase == PARK || phase == SELECT || phase == SEARCH;
             park <= phase == PARK || phase == SELECT || phase == SEARCH || phase == UNPARK;
             strobe <= phase == SEARCH && tick >= 3'd3 && tick != 3'd7;
-            select <= phase == SELECT || phase == SEARCH ? CELLS'(1) << cell_index : '0;
+            select <= phase == SELECT || phase == SEARCH ? cell_mask : '0;
             done <= phase == DONE;
         end
     end

@@ -1,0 +1,25 @@
+# Ganrz calibration logic on sky130hd, for the stock OpenROAD flow
+FLOW_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(abspath $(FLOW_CONFIG_DIR)/..)
+SKY130_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = ganrz_cal
+export DESIGN_NICKNAME = ganrz_cal
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_cal.sv
+export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# repair at both corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
