@@ -69,8 +69,10 @@ First review
      - Without dither the modulator idle-tones: 47.7 dB SNDR at band centre, -57.5 dBc near the
        band edges.
      - serious
-     - Seeded in-loop dither; rows judged at the worst of a tone sweep.
-     - ``model`` bench, not built yet (pending list).
+     - Seeded in-loop dither (0.3 LSB, chosen from the dither sweep); rows judged at the worst of a
+       sweep of 13 tone offsets across the band, the centre included, at two phases.
+     - ``model`` bench (rows sndr and sfdr, 4 samples a corner); ``tests/test_model.py`` (the NTF's
+       notch at f_s/4 and the in-band noise of an ideal nine-level quantiser); ``make dither``.
    * - 9
      - A switch sized for N1 at ss puts 63 fF of C_GS alone on N1.
      - minor
@@ -120,15 +122,15 @@ Second review
      - ``rtl/ganrz_cal.sv`` restore phase; ``restart`` bench (project row restart_park_level) drives
        the gate network through a park, a reset eight steps into the search and the restart's
        restore, sample and park, and judges the second park level against the crest taken at rest.
-       The sequencer's own restart is for the logic bench, not built yet; the whole-circuit run with
-       a mid-search reset is not built yet. Both are on the pending list.
+       The ``logic`` bench resets the sequencer in the middle of the search at a seeded clock and
+       checks that the restart begins with the restore phase and finds the right codes again (row
+       logic_bench). The whole-circuit run with a mid-search reset is not built, on the pending list.
 
 Review of the first circuit and the layout plan
 -----------------------------------------------
 
-Findings 14, 15 and 17 come from the review of the layout plan and the model bench (finding 16
-belongs to the model bench). Findings 18 to 20 were found by reading the first circuit's netlists,
-benches and CI run.
+Findings 14 to 17 come from the review of the layout plan and the model bench. Findings 18 to 20
+were found by reading the first circuit's netlists, benches and CI run.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +155,17 @@ benches and CI run.
      - serious
      - Extracted trim and system benches measured at tt; ``minutes`` set on the long benches. The
        30-minute aim is still missed (finding 20).
-     - Run times and CI time in the design notes (Run time on the extracted array).
+     - Run times and CI time in the design notes (Run time on the extracted array, Model bench).
+   * - 16
+     - The image comparison is not like for like: a model without the balun misses by about 0.8 dB,
+       G's mean is still settling in a short transient (about 0.5 dB low), and a window that is not
+       whole 16 ns periods leaks the 562.5 MHz line into the image by about 0.3 dB.
+     - serious
+     - The model's output goes through the balun's transfer from an AC run of the same balun with
+       the array as load, at the same corner. The transient is measured from three time constants of
+       G onward (tau from G's admittance), over two whole 16 ns periods, with G's mean within 1 mV of
+       VR (printed; otherwise no figure). The charges are scaled to the settled run's tap current.
+     - ``model`` bench, row image_match (4 samples a corner).
    * - 17
      - In park the reference conducts too, and the extraction has no resistance, so moving to it
        removes the rail's share of the spread with no change in the design.

@@ -435,6 +435,101 @@ about 45 min (ss). The longest bench is the system bench at ss, three times its 
 whole run was 308 min, so a two-core machine would need over two hours. This stands on the pending
 list.
 
+## Calibration logic timing
+
+**The first sequencer missed setup by 3 ns at the slow corner.** In the stock OpenROAD flow (flow
+bench, ss_n40C_1v60, 4 ns clock, 5 % derate) the worst path ran from the cell and bit indices
+through `cell_index * BITS + bit_index` and its decode into all 40 trim bits, and the clock-to-output
+of a flip-flop alone is 0.85 ns there. Two more paths missed by about 0.7 ns: `tick == 7` into the
+trim enables, and comp into the trim bits. The search position is now two one-hot registers (one bit
+a cell and one bit a trim bit), whose AND is the trial bit, and the step flags (step end, last step,
+decide) are registered at tick 6 and used at tick 7. comp is captured in a flip-flop at the tick 6
+edge, which leaves the comparator 3 clocks (12 ns) from the strobe's rise, against 4 before. Every
+output stays cycle-identical, which the logic bench checks at every clock.
+
+**Synthesis recoded the phase one-hot**, and the `phase != DONE` enable became an or4 and an or3 of
+six state bits, 2.8 ns at ss_n40C_1v60, which missed by 0.87 ns. A separate `running` flip-flop,
+cleared on the entry to DONE, is now the enable. The flow bench then gave 0.117 ns of setup slack
+at the slow corner (the trim MSBs are set at reset, and those flip-flops take 1.43 ns from clock to
+Q) and 0.113 ns of hold slack at the fast one.
+
+The slow Liberty is ss_n40C_1v60, because the kit has no 1.7 V view at -40 C, and it is the slowest
+view of the kit's set for these cells. The fast one is ff_n40C_1v95, faster than ff_100C_1v95 and so
+the harder case for hold.
+
+**Logic power.** The logic has no clock gate, so it draws 1.73 mW at tt when calibration is idle
+(flow bench, `set_power_activity -global -activity 0`, clock only) and 1.75 mW with default
+activity. Half is the clock tree and half the flip-flops' clock pins. With the 7.56 mW of the system
+bench the core draws about 9.3 mW, against 10 mW. A clock gate on DONE would save most of the
+1.73 mW and was not tried.
+
+## Model
+
+The model follows the equations in its code: V = U + (1 + z^-2) E with a nine-level quantiser and
+uniform in-loop dither, thermometer data, each LO period's differential charge as the sum of
+(2 d_k - 1) Q_k, the data edges' charge from the edge curve at the start of each sample, 1 ps rms of
+jitter on every LO period and on every sample's clock edge, and thermal noise from one cell's `.noise`
+density at the crest scaled by its duty (an estimate). SNDR and SFDR are the worst over 13 tone
+offsets from -1.95 to +1.95 MHz (0 included) and two phases, 2^15 samples a record.
+
+**Dither.** The plan asked for plus or minus 1/4 LSB. With ideal equal cells and 1 ps of jitter,
+seeds 1 to 5 gave 54.07 to 54.41 dB and 61.43 to 62.26 dBc at 0.25 LSB, and 54.14 to 54.48 dB and
+63.74 to 64.40 dBc at 0.3 LSB, so the model uses 0.3 LSB. At 0.35 and 0.4 LSB the SFDR passes 66 dBc
+in some seeds but the SNDR falls, and no setting reaches the 55 dB stretch row. The sweep without
+jitter is in the datasheet (`make dither`). Without dither a tone at the band centre gives 47.72 dB,
+as the plan expected.
+
+**The worst SFDR depends on the record length**, because the worst line is a wandering limit cycle a
+few bins wide. Over one sweep (seed 1, dithered) it was 64.4 dBc at 2^14 samples, 62.6 at 2^15, 63.4
+at 2^16 and 65.7 at 2^17, while the worst SNDR stayed within 54.0 to 54.6 dB. The model keeps 2^15.
+In the same way a small change of the edge curve (the edge run's step cap from 10 to 20 ps) moved
+one sample's SFDR from 61.38 to 64.07 dBc, so the SFDR figure carries about 3 dB of such scatter.
+
+**Mismatch.** One random draw of the eight charges, otherwise ideal: 0.5 % rms gave 54.50 dB and
+61.76 dBc, 1 % rms 51.79 dB and 54.82 dBc, so a spread near 1 % rms would miss the SFDR row. That is
+why the untrimmed figures sit near the limit.
+
+## Model bench
+
+The model bench makes three ngspice runs a sample and then runs the model on the parameter file it
+writes (`model_parameters.json` in the run folder).
+
+| Run | What it gives the model |
+| --- | --- |
+| search | the trim bench's deck, search and both charge transients: codes, charges trimmed and at code 16, cell 0's pulse, and a `.noise` of cell 0's output current at 437.5 MHz with G held at the crest |
+| edge | the real drivers, cell 3 toggling, the clock at -150, 0 and +150 ps: the zero point and the charge that a rising and a falling edge move |
+| image | drivers, the array at the found codes, the gate network in transmit and the balun into 50 ohm, no FSM or comparator: the balun's transfer (AC, the array loading OUTP and OUTN) and the image of the 6,2,2,6 pattern |
+
+The zero point is where SWP and SWN of the toggling cell cross at zero clock offset, 507 ps after
+G's trough at tt. An edge's charge is measured against an ideal switch at that point, built from the
+same run's steady periods on either side. The image window starts at the first multiple of 16 ns
+after three time constants of G (tau from G's admittance at 1 MHz, 98 ns at tt) and holds two
+periods of the pattern. G's mean over the window is printed against VR's, and the image error is not
+printed when they differ by more than 1 mV.
+
+**The trim transient reads the charges 2.5 % low**, because it runs over the first 112 ns, while G's
+mean is still 2 to 6 mV below VR. Both charge sets are scaled so that the trimmed cells add up to the
+settled image run's mean tap current (factor 1.023 to 1.026, printed as `charge_scale`). The ratios
+between cells come from the trim transient unchanged. Without the scale the model read the image
+0.08 to 0.12 dB low at tt, with it 0.11 to 0.12 dB high.
+
+**Step size.** The image at tt (codes 16) read -12.714, -12.572 and -12.548 dBm with the step capped
+at 100, 50 and 25 ps. The bench keeps 50 ps. The system bench caps at 100 ps, so its image_dbm reads
+about 0.15 dB low.
+
+**The edge charge is the switch gate's swing.** At tt a rising edge takes 1.11 % of a period's
+charge from OUTP and a falling one adds 1.06 %, and both move by less than 0.01 % across plus or
+minus 150 ps, so the zero region holds. The charge is M2's gate-drain coupling of the switch gate's
+swing, nearly equal and opposite for the two edges, so it acts as a small linear filter on the data.
+
+**Run time.** One sample took 440 to 490 s at tt on the extracted array, two samples side by side
+(search 173 to 183 s, edge 118 to 139 s, image 117 to 190 s, model 2 s), against the budget of 3
+minutes a sample. The search session alone reaches the budget: it keeps the trim bench's 72
+operating points and both 112 ns charge transients. The image needs about 300 ns of settling before
+its window. Only the needed vectors are saved, the trim bench's extra crest operating points are
+left out, and the edge run went from five offsets to three. The budget stays missed, on the pending
+list.
+
 <!-- begin: mismatch run -->
 ## Mismatch run of the trim bench
 
