@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch dither plots clean
+.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch dither plots fault-model clean
 
 all: rtl
 
@@ -60,6 +60,10 @@ mismatch: layout
 dither: setup
 	python3 -m ganrz.dither --out build/dither
 	cp build/dither/dither.png doc/dither.png
+
+# every planted fault, the model's included, which reruns twelve model bench samples; not run by CI
+fault-model: setup rtl layout
+	signoff run signoff/ganrz.toml --only faults --release
 
 # datasheet plots from the model bench's parameter files of a sign-off run
 RUN ?= build/signoff/ganrz

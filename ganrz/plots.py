@@ -40,13 +40,11 @@ def save(figure, path, run):
 
 
 def spectrum_plot(parameters, path, run):
-    """The output around 437.5 MHz for the tone of the worst trimmed SFDR, trimmed and untrimmed."""
+    """The output around 437.5 MHz for the tone of the worst trimmed SFDR."""
     found = model.figures(parameters)
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
-    for trimmed, colour, label in ((False, "tab:gray", "untrimmed"), (True, "tab:blue", "trimmed")):
-        frequency, level = model.output_spectrum(parameters, found["sfdr_offset_hz"], found["sfdr_phase_deg"],
-                                                 trimmed=trimmed)
-        axes.plot(frequency / 1e6, level, color=colour, linewidth=0.6, label=label)
+    frequency, level = model.output_spectrum(parameters, found["sfdr_offset_hz"], found["sfdr_phase_deg"])
+    axes.plot(frequency / 1e6, level, color="tab:blue", linewidth=0.5, label="trimmed")
     centre = model.BAND_CENTRE_HZ / 1e6
     half = model.BAND_HALF_WIDTH_HZ / 1e6
     axes.axvspan(centre - half, centre + half, color="tab:orange", alpha=0.08, label="4 MHz band")

@@ -7,6 +7,8 @@ OUTP and OUTN, and every data edge lands in a zero of the current, so a 62.5 MHz
 the 437.5 MHz image. At reset a calibration FSM trims each cell against a reference cell, which
 lets the sources stay small and uncascoded at 1.8 V. The unit array is drawn as one row by a Magic
 script and simulated from its extraction. The drivers, gate network and comparator are schematics.
+A Python model with the band-pass modulator that feeds the core, whose parameters come from
+transistor runs at each corner and mismatch sample, gives the SNDR and SFDR at the image.
 
 ```
                  +------------------+   G    +-------------------------------+  OUTP  +-------+
@@ -27,8 +29,8 @@ script and simulated from its extraction. The drivers, gate network and comparat
 
 ## Results
 
-The figures come from the CI run of 2026-12-20 (`.ci/run` on a clean clone, `signoff run` on
-`signoff/ganrz.toml` and `signoff/ganrz_array.toml`). The unit array is extracted from its layout
+The figures come from the CI run of 2026-12-20 that first held the model bench (`.ci/run` on a
+clean clone, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`). The unit array is extracted from its layout
 (capacitance only) in every bench that holds it. The drivers, gate network and comparator are
 schematics. The worst corner is named, and the trim bench runs 8 mismatch samples a corner.
 
@@ -40,39 +42,53 @@ schematics. The worst corner is named, and the trim bench runs 8 mismatch sample
 | zout | at least 10 kohm | 109.8 kohm (ss, 85 C) | zout bench, extracted array (both configurations) |
 | image_typ | at least -16 dBm | -12.62 dBm (tt) | system bench, extracted array |
 | image | at least -19 dBm | -14.05 dBm (ff); ss -11.38 dBm | system bench, extracted array |
-| power | at most 10 mW | 7.56 mW (tt) | system bench, extracted array |
+| power | at most 10 mW | 7.56 mW (tt); the logic adds 1.73 mW (flow estimate) | system bench, extracted array |
 | mirror_stability | at least 60 deg | 70.9 deg (tt); ss 72.6, ff 71.1 | mirror bench, extracted array as load |
 | DRC, LVS | clean, match | 0 errors (KLayout and Magic), LVS match | ganrz_array configuration, drawn array |
-| sndr, sfdr, image_match | | not measured | model bench not built yet (pending list) |
-| logic_bench, logic_slack, logic_routing | | not measured | logic bench and flow not built yet (pending list) |
+| sndr | at least 50 dB | 53.88 dB (ff); tt 54.07, ss 54.15; untrimmed down to 51.98 | model bench, 4 samples a corner, parameters from the extracted array |
+| sfdr | at least 58 dBc | 59.27 dBc (ff); tt 61.78, ss 60.22; untrimmed down to 54.66 | model bench, as above |
+| sndr_stretch, sfdr_stretch | 55 dB, 66 dBc | missed: 53.88 dB, 59.27 dBc (ff) | model bench (stretch rows gate nothing) |
+| image_match | at most 0.5 dB | 0.137 dB (ff); tt 0.120, ss 0.104 | model bench: model against a transistor run with the extracted array |
+| logic_bench | 0 failures | 0 | logic bench in Icarus, with a reset in the middle of the search |
+| logic_slack | at least 0 ns | 0.113 ns (hold, fast); setup 0.117 ns (slow) | flow bench, routed ganrz_cal at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate |
+| logic_routing | 0 | 0 | flow bench |
 
 The project's own rows are met at every corner in the same run: the park loop's phase margin
 (75.6 deg at ff, at least 60), the gate network (LO amplitude at G 0.374 to 0.394 V, zero region
 386 ps and up, park level +0.17 to +1.83 % of the crest overdrive), the restart, comparator and
-driver rows. In a 48-sample mismatch run of the trim bench on the extracted array (outside CI, design
-notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff). The crossed corners
-are in the design notes too. The last lines of the two configurations were
+driver rows. The four planted faults were caught: the mirror's bypass capacitor typo by
+mirror_stability, the layout's short trim bit by LVS, the sequencer's reversed comparator sense by
+logic_bench, and the mirror's output pfet at a tenth of its width (every code 0) by sfdr, at
+54.13 dBc in one ss sample. In a 48-sample mismatch run of the trim bench on the extracted array
+(outside CI, design notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff).
+The crossed corners are in the design notes too. The last lines of the two configurations were
 
-    SIGNOFF OPEN ganrz (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS ganrz: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS ganrz_array: 6 passed; not applicable: lef, rebuilt, goals
 
-The run took 64 minutes against the 30-minute aim, which stands on the pending list with the system
-bench's run time.
+The run took 117 minutes against the 30-minute aim: 61 minutes of bench runs, led by the system
+bench at 37 to 45 minutes a corner, and 55 minutes of planted faults, nearly all the model fault,
+which reruns twelve model bench samples two at a time. That fault now runs only with `make
+fault-model` (signoff's `--release`), which brings CI to about an hour. Both times stand on the
+pending list, with the stretch rows and the model bench's run time. The datasheet is in
+`doc/datasheet.md`.
 
 ## Use
 
 Two commands set up a fresh machine and run everything from source:
 
-    make test        # Python venv with numpy and scipy, then the measurement tests
+    make test        # Python venv with numpy, scipy and matplotlib, then the model and measurement tests
     make signoff     # builds the FSM and the layout, then signoff run on both configurations
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog support, Icarus Verilog, Magic, Netgen
-and KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace.
+and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this workplace.
 Only a final line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything
 that failed is on the list in `signoff/pending`. CI (`.ci/run`) runs both commands and prints that
 list. Longer runs are make targets outside CI: `make mismatch` (the trim bench with 48 samples a
-corner, statistics into the design notes), `make crossed` (the crossed corners) and `make
-layout-plot` (the picture above, from the built GDS).
+corner, statistics into the design notes), `make crossed` (the crossed corners), `make dither` (the
+model's SNDR and SFDR against the dither), `make plots RUN=build/signoff/ganrz` (the datasheet's plots
+from a sign-off run) and `make layout-plot` (the picture above, from the built GDS).
 
 | Folder | Contents |
 | --- | --- |
@@ -80,8 +96,9 @@ layout-plot` (the picture above, from the built GDS).
 | layout/ | the array's Magic script and the plot script |
 | rtl/ | the calibration FSM and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python command benches |
-| ganrz/ | measurement code: spectrum and worst-cell picker |
+| ganrz/ | the model with its modulator, the dither sweep, the datasheet plots, and measurement code (spectrum, worst-cell picker) |
+| flow/ | the logic's configuration for the stock OpenROAD flow, its constraints and timing script |
 | tests/ | tests of the measurement code, written cases and planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, kept out of CI |
-| doc/ | design notes, the design review table and the layout picture |
+| doc/ | datasheet, design notes, the design review table and the plots |

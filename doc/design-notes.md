@@ -530,6 +530,26 @@ its window. Only the needed vectors are saved, the trim bench's extra crest oper
 left out, and the edge run went from five offsets to three. The budget stays missed, on the pending
 list.
 
+**The model's fault.** The circuit fault that the model must catch is the comparator mirror's
+output pfet entered at a tenth of its width. CAL then sits low at every trial, the search drops every
+bit, and all eight cells stay at code 0. In a model bench run of the patched copy (4 samples at ss,
+extracted array) the SFDR fell to 54.1 dBc in sample 4 and below 58 dBc in two samples, and the SNDR
+to 51.7 dB. At tt, samples 1 and 2 gave 58.0 and 60.5 dBc, inside the row, so the fault is caught by
+the samples whose untrimmed spread is largest. A fault common to every cell (a wrong mirror ratio, a
+slow driver, a shifted gate bias) is otherwise linear in a thermometer array and leaves SNDR and
+SFDR nearly alone, so the fault that moves them is one that defeats the trim. Its check reruns the
+sfdr row, twelve model bench samples.
+
+**CI with the model bench.** The CI run of 2026-12-20 that first held the model bench and the
+logic took 7047 s (117 min) on eight cores: the spec check 3688 s and the faults 3296 s. The
+signoff command plants each fault in a copy and reruns its row with two cores, so the model fault
+ran its twelve model bench samples two at a time, about 8.5 min a pair, and took about 55 min. It
+caught the fault (SFDR 54.13 dBc at ss sample 4, 54.54 dBc at tt sample 4, 57.48 dBc at ss sample 1).
+With it, CI came within 3 minutes of its 120-minute stop, so the fault now runs only with
+`--release` (`make fault-model`); the same run less that fault comes to about 63 min. The model
+bench's samples took 7 to 12 min each (428 to 691 s) under the full load of the spec check, inside their
+`minutes` of 30. Both times stand on the pending list.
+
 <!-- begin: mismatch run -->
 ## Mismatch run of the trim bench
 

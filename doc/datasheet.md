@@ -1,0 +1,208 @@
+# Ganrz datasheet
+
+Ganrz is a return-to-zero RF DAC core for a sub-GHz transmitter on SKY130, with one 1.8 V supply.
+Eight unary nfet current cells have their gates driven by a 500 MHz sine, so each cell delivers
+one current pulse per LO period and is at zero around every trough of the LO. The 250 MS/s
+thermometer data steer each cell between OUTP and OUTN, and every data edge falls in a zero of the
+current, so the data edges move almost no charge. A 62.5 MHz input therefore comes out at
+500 − 62.5 = 437.5 MHz, the image that a transmitter uses. At reset a successive-approximation
+FSM trims each cell's 5-bit gate width against a reference cell, which lets the sources stay small
+and uncascoded.
+
+The data come from a nine-level band-pass modulator (NTF 1 + z^-2) outside the core, and the
+core's main figure is the SNDR in 4 MHz around 437.5 MHz.
+
+```
+                 +------------------+   G    +-------------------------------+  OUTP  +-------+
+  LO  ---------->|  ganrz_gatenet   |------->|  ganrz_array                  |------->|       |
+  (500 MHz)      |  C_C, R_B,       |        |  dummy C0 C1 C2 C3 REF C4 ..  |  OUTN  | balun |--> 50 ohm
+                 |  replica, park   |        |  C7 dummy, 5-bit trim a cell  |------->|       |
+                 +------------------+        +-------------------------------+        +-------+
+                        ^ park controls         ^ SWP/SWN    ^ TRIM, SEL    | CAL, CALREF
+  CLK (250 MHz) --+     |                       |            |              v
+  D[7:0] ---------+-----|------------> ganrz_drivers         |       ganrz_comparator
+                  |     |                                    |       (pfet mirror, StrongARM)
+  RST_N ----------+--> ganrz_cal (FSM) ----------------------+              |
+                        ^                                                   |
+                        +---------------------- COMP ----------------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.7 to 1.9 V, one supply for every block |
+| CLK | input | 250 MHz data clock, CMOS levels |
+| LO | input | 500 MHz sine, about +3.7 dBm available from a 50 ohm source through a DC block; terminated on chip to VTERM (about VDD/2) |
+| D[7:0] | input | thermometer data, sampled on the rising edge of CLK; D[k] = 1 steers cell k onto OUTP |
+| RST_N | input | active low; calibration starts at its release |
+| OUTP, OUTN | output | current outputs, into a balun whose centre tap is at VDD |
+| DONE | output | calibration finished and G settled at its DC level |
+
+## Operating conditions
+
+| Parameter | Value |
+| --- | --- |
+| Supply | 1.7 to 1.9 V |
+| Temperature | −40 to 85 C |
+| LO | 500 MHz, open-circuit amplitude 0.967 V from 50 ohm through 100 pF |
+| Clock | 250 MHz; its phase is set once so that the switches cross at the trough of the cell current (0.45 ns after the LO trough at G) |
+| Load | balun of 100 ohm differential in band into 50 ohm, loaded Q of 10 at 437.5 MHz, centre tap at VDD |
+| Full scale | eight cells; −3 dBFS is the pattern 6, 2, 2, 6 at f_s/4 |
+
+## Calibration
+
+The FSM runs one step every eight clocks (31.25 MHz). After reset is released it goes through the
+phases below, then holds its codes and raises DONE. A reset in the middle of the sequence starts it
+again from the restore phase, which removes any park charge from the coupling capacitor.
+
+| Phase | Steps | Time | What happens |
+| --- | --- | --- | --- |
+| Restore | 12 | 384 ns | LO pad disconnected, R_B bypassed, crest store cleared, G at its DC level |
+| Crest sample | 4 | 128 ns | the LO runs and the gate network samples the crest of G |
+| Park | 8 | 256 ns | the LO is shunted and G is held at the sampled crest as DC |
+| Search | 8 × (1 + 5) | 1536 ns | each cell in turn is selected and its 5-bit code found, MSB first, against the reference |
+| Unpark | 12 | 384 ns | G is brought back to its DC level before the bypass and shunt are released |
+| Total | 84 | 2688 ns | plus two clocks of reset synchroniser |
+
+In the search every cell but the one under test is steered onto OUTN, so the source rail carries the
+same crest current as in transmit. The cell under test and the reference meet through the same
+mirror and latch, so the comparator's offset becomes a gain error common to all cells.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of 2026-12-20 that first held the model bench (`.ci/run`
+on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`).
+The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, resistors and capacitors high) and ff (1.9 V,
+85 C, low). The unit array is extracted from its layout (capacitance only) in every bench that holds
+it. The drivers, gate network and comparator are schematics. The tt column is the typical figure and the ss and ff columns bound
+it. Where a row has mismatch samples, each column gives the worst of them.
+
+| Parameter | Condition | Limit | tt | ss | ff | Unit | Source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Charge per period, worst cell from the mean, after trim | 8 mismatch samples | at most 1 | 0.346 | 0.382 | 0.399 | % | trim bench, extracted |
+| The same, untrimmed (code 16) | 8 mismatch samples | | 1.094 | 1.178 | 1.083 | % | trim bench, extracted |
+| Calibration time | reset release to DONE | at most 3 | 2.697 | 2.697 | 2.697 | us | system bench, extracted |
+| Charge change for a data edge ±150 ps about the zero point | one cell | at most 0.2 | 0.007 | 0.030 | 0.017 | % | edge bench, extracted |
+| Output impedance of one cell at 437.5 MHz | gate at crest, 85 C | at least 10 | | 109.8 | | kohm | zout bench, extracted |
+| Image power into 50 ohm | 6,2,2,6 pattern after calibration | at least −16 (tt), −19 | −12.62 | −11.38 | −14.05 | dBm | system bench, extracted |
+| Supply power, analog | calibration idle | at most 10 | 7.56 | | | mW | system bench, extracted |
+| Supply power, logic | calibration idle, clock running | | 1.73 | | | mW | flow bench, OpenROAD estimate |
+| LO amplitude at G | transmit | 0.36 to 0.44 | 0.394 | 0.393 | 0.374 | V | gatenet bench, schematic |
+| Zero region, half-width | G 0.1 V below V_DC | at least 300 | 402 | 386 | 402 | ps | gatenet bench, schematic |
+| Switch gate edge, 20 to 80 % | rise / fall | at most 100 | 38 / 23 | 50 / 26 | 34 / 22 | ps | drivers bench, schematic |
+| Phase margin, comparator mirror loop | | at least 60 | 70.9 | 72.6 | 71.1 | deg | mirror bench |
+| Phase margin, park hold loop | | at least 60 | 76.8 | 79.4 | 75.6 | deg | parkloop bench |
+
+The power row of the specification covers the transistor circuits. The logic, which ngspice runs as
+behavioural code, is quoted beside it from the flow.
+
+## Spectral performance
+
+SNDR and SFDR are those of the model, because a transistor run long enough to resolve 4 MHz at
+437.5 MHz is far beyond a CI run. The model takes every parameter from transistor runs that the
+model bench makes at the same corner and mismatch sample: each cell's charge per LO period after the
+DC search and at code 16, one cell's pulse shape, the charge that a data edge moves against its
+position about the zero point, a `.noise` of one cell at the crest, and the balun's transfer with the
+array as load. The input is a −3 dBFS tone from a nine-level band-pass modulator (NTF 1 + z^-2,
+uniform in-loop dither of ±0.3 LSB), with 1 ps rms of jitter on every LO period and every data edge.
+Each figure is the worst over 13 tone offsets across the band and two starting phases.
+
+| Corner | SNDR, trimmed | SNDR, untrimmed | SFDR, trimmed | SFDR, untrimmed | Image, transistors | Image, model | Image error |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 54.07 to 54.38 dB | 52.24 to 54.08 dB | 61.78 to 64.07 dBc | 55.14 to 61.35 dBc | −12.64 to −12.58 dBm | −12.53 to −12.46 dBm | 0.098 to 0.120 dB |
+| ss | 54.15 to 54.58 dB | 51.98 to 53.99 dB | 60.22 to 64.24 dBc | 54.66 to 61.07 dBc | −11.18 to −11.14 dBm | −11.09 to −11.05 dBm | 0.084 to 0.104 dB |
+| ff | 53.88 to 54.35 dB | 52.30 to 54.12 dB | 59.27 to 63.54 dBc | 55.26 to 61.44 dBc | −14.09 to −14.03 dBm | −13.97 to −13.90 dBm | 0.116 to 0.137 dB |
+
+Each range is over the four mismatch samples of the model bench at that corner, on the extracted
+array. The limits are 50 dB SNDR, 58 dBc SFDR and 0.5 dB of image error; the stretch rows (55 dB and
+66 dBc) are not met. Note that the worst SFDR of one sample moves by about 3 dB with small changes of
+its inputs, because the worst line is a wandering limit cycle of the modulator.
+
+The untrimmed figures (every cell at code 16) show what the calibration is for: without it the SFDR
+falls to 54.7 dBc in one ss sample, below the 58 dBc of the specification. The model agrees with a
+transistor run of the 6,2,2,6 pattern (array at the found codes, drivers, gate network and balun, G
+settled) on the image within 0.14 dB at every corner and sample.
+
+![Model output around 437.5 MHz, tt sample 1, for the tone of the worst SFDR](model_spectrum.png)
+
+![Charge per period of each cell against the mean, untrimmed and trimmed, every corner and sample of the model bench](charge_error.png)
+
+![Charge moved by a data edge against its position about the zero point, sample 1 of each corner](edge_curve.png)
+
+The dither level trades SNDR against SFDR. The sweep below uses ideal equal cells without jitter
+(`make dither`); the model uses 0.3 LSB, which gives more of both than the 0.25 LSB first planned.
+
+| Dither (LSB) | 0 | 0.1 | 0.2 | 0.25 | 0.3 | 0.4 | 0.5 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Worst SNDR (dB) | 47.72 | 52.32 | 54.08 | 54.50 | 54.57 | 53.96 | 52.91 |
+| Worst SFDR (dBc) | 54.04 | 55.48 | 59.14 | 61.63 | 64.36 | 67.76 | 66.82 |
+
+![Worst SNDR and SFDR of the model against the dither amplitude, ideal cells](dither.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, so the thermal noise is an estimate: one cell's output
+current noise at 437.5 MHz with its gate held at the crest (`.noise`), scaled by the cell's duty
+(the mean of its current over a period against the crest, 0.26 to 0.27) and summed over eight
+cells. Against the −3 dBFS image in 4 MHz this gives an SNR of 87.9 dB at ff, 89.6 dB at tt and 91.3 dB at ss (model bench, estimate), far above the
+quantisation and jitter limits.
+
+## Calibration logic
+
+The FSM is synthesised and routed with the PDK's stock OpenROAD flow on sky130hd at 250 MHz and
+timed on the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+
+| Figure | Value |
+| --- | --- |
+| Setup slack, slow / fast | 0.117 / 2.014 ns |
+| Hold slack, slow / fast | 0.169 / 0.113 ns |
+| Routing DRC and antenna violations | 0 |
+| Flip-flops | 90 |
+| Cell area / core area | 4547 / 11467 um² |
+| Power at tt, 250 MHz, default activity / idle | 1.75 / 1.73 mW |
+
+The self-checking testbench (Icarus) runs eight seeds and a range case, each with a full
+calibration, a reset in the middle of the search and the restart after it, and checks every output
+at every clock: 0 failures.
+
+The logic has no clock gate, so its power hardly changes when calibration is idle. With the analog
+power of the system bench the core draws about 9.3 mW (7.56 mW of the system bench and 1.73 mW of the logic) at tt.
+
+## Layout
+
+The unit array is one row at a 31.8 um pitch, 350 um × 32 um: dummy, C0 to C3, REF, C4 to C7,
+dummy. It is drawn by `layout/ganrz_array.tcl` from the PDK's device generators, is DRC clean
+(KLayout and Magic) and matches its schematic in LVS. G enters at the middle and reaches every
+position along a balanced tree on met4. OUTP, OUTN and CAL run as buses along the row, CAL on 4 um
+of met4, and the VSS strap runs on met4 and met5. The drivers, gate network, comparator and logic
+are not drawn.
+
+![The drawn unit array, with three positions enlarged](ganrz_array.png)
+
+## Integration
+
+- Set the clock phase once, at typical, so that the switch pair crosses at the zero of the cell
+  current, about 0.5 ns after the LO trough at G. With that phase held, the crossing lands 507 ps
+  after the trough at tt, 548 ps at ss and 481 ps at ff (model bench), all inside the zero region,
+  and a data edge within ±150 ps of it moves the charge per period by at most the edge figure above.
+- Hold RST_N low until VDD is up, then release it. DONE rises about 2.7 us later. During
+  calibration every cell but the one under test is steered onto OUTN, and the data are used only
+  after DONE.
+- The balun's centre tap at VDD supplies the cells' current.
+- The data must come from a band-pass modulator with its noise notch at f_s/4, with dither as above.
+
+## Not met or not built
+
+| Item | Figure | Reason |
+| --- | --- | --- |
+| Stretch SNDR, 55 dB | 53.88 dB worst (ff) | the dithered nine-level modulator alone gives about 54.5 dB; no dither level reaches 55 dB |
+| Stretch SFDR, 66 dBc | 59.27 dBc worst (ff) | the modulator's idle tones and the trimmed mismatch |
+| Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
+| CI time, 30 min | 117 min with the model fault, about 63 min without | the whole-circuit run takes 37 to 45 min a corner on the extracted array |
+| Whole-circuit run with a reset in the middle of the search | not built | the gate network's and the sequencer's restarts are run on their own |
+| LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
+| Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min |
+
+Not built: the drivers, gate network, comparator and logic layout; background recalibration while
+transmitting. Thermal noise is an estimate from `.noise`.
