@@ -29,6 +29,31 @@ def array_ports(swp="swp", swn="swn", sel="sel"):
     return f"{nodes(swp, CELLS)} {nodes(swn, CELLS)} {nodes(sel, CELLS)} {trims}"
 
 
+def lo_source():
+    """The LO through 50 ohm and a board DC block, onto the node lo."""
+    return ["VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)", "RLO los lob 50", "CLO lob lo {lo_dc_block}"]
+
+
+def park_at_crest():
+    """Control lines: G's crest from a short transient, then G held there and the array parked."""
+    return ["tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
+            "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
+
+
+def pattern_sources():
+    """The -3 dBFS fs/4 pattern 6,2,2,6 on d0..d7 through 50 ohm: cells 0 and 1 on, 2 to 5 toggling, 6 and 7 off."""
+    lines = []
+    for cell in range(CELLS):
+        if cell < 2:
+            source = "{vdd}"
+        elif cell < 6:
+            source = "pulse(0 {vdd} {clock_delay+2n} 100p 100p 7.9n 16n)"
+        else:
+            source = "0"
+        lines += [f"VD{cell} d{cell}s 0 {source}", f"RD{cell} d{cell}s d{cell} 50"]
+    return lines
+
+
 def trim_sources(codes=None):
     """Trim bits as parameters t<cell>_<bit>, set to the given codes (default: code 16)."""
     codes = codes or [MID_CODE] * CELLS

@@ -1,6 +1,5 @@
 """Model bench: the transistor runs that feed the model, the model itself, and the image on transistors."""
 
-import importlib.util
 import json
 import math
 import os
@@ -14,7 +13,7 @@ import ganrz_bench as bench
 import trim
 
 sys.path.insert(0, str(bench.ROOT))
-from ganrz import cells, spectrum  # noqa: E402
+from ganrz import cells, model, spectrum  # noqa: E402
 
 LO_HZ = 1 / bench.PERIOD
 SAMPLE_HZ = LO_HZ / 2
@@ -42,9 +41,7 @@ def trim_session(folder, header, netlist, flat):
               "HSENSE sense 0 VAMP 1",
               "VNOISE noisein 0 dc 0 ac 1",
               "RNOISE noisein 0 1k"]
-    lines += [".control", "save v(g) i(vamp)",
-              "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
-              "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
+    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest()]
     lines += bench.search_control("xarray", flat)
 
     lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
@@ -92,9 +89,7 @@ def edge_deck(header, netlist):
         "VDD vdd 0 {vdd}",
         "",
         "* LO through 50 ohm and a board DC block, gate network in transmit",
-        "VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)",
-        "RLO los lob 50",
-        "CLO lob lo {lo_dc_block}",
+        *bench.lo_source(),
         "XGATE lo g 0 0 0 0 0 vdd 0 ganrz_gatenet",
         "",
         "* clock through 50 ohm, shifted about its typical phase",
@@ -160,19 +155,15 @@ def edge_curve(folder):
     rise, fall = [], []
     for times, current, *_ in runs:
         current = -current
-        # ideal: steady off current up to the zero point and steady on current after it (the reverse for a fall)
-        first, switch, last = EDGE_RISE - period / 2, EDGE_RISE + zero, EDGE_RISE + 1.5 * period
-        ideal = steady(times, current, first, switch, -1) + steady(times, current, switch, last, 1)
-        rise.append(charge(times, current, first, last) - ideal)
-        first, switch, last = EDGE_FALL - period / 2, EDGE_FALL + zero, EDGE_FALL + 1.5 * period
-        ideal = steady(times, current, first, switch, -1) + steady(times, current, switch, last, 1)
-        fall.append(charge(times, current, first, last) - ideal)
         per_period = (charge(times, current, EDGE_RISE + 1.5 * period, EDGE_RISE + 2.5 * period)
                       - charge(times, current, EDGE_RISE - 2.5 * period, EDGE_RISE - 1.5 * period))
         if per_period <= 0:
             raise bench.BenchError("the edge runs give no charge per period")
-        rise[-1] /= per_period
-        fall[-1] /= per_period
+        # ideal: steady off current up to the zero point and steady on current after it (the reverse for a fall)
+        for trough, found in ((EDGE_RISE, rise), (EDGE_FALL, fall)):
+            first, switch, last = trough - period / 2, trough + zero, trough + 1.5 * period
+            ideal = steady(times, current, first, switch, -1) + steady(times, current, switch, last, 1)
+            found.append((charge(times, current, first, last) - ideal) / per_period)
     return zero, rise_delay, fall_delay, rise, fall
 
 
@@ -189,9 +180,7 @@ def image_deck(header, netlist, codes):
         "XBALUN outp outn tap rf ganrz_balun",
         "",
         "* LO through 50 ohm and a board DC block, gate network in transmit",
-        "VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)",
-        "RLO los lob 50",
-        "CLO lob lo {lo_dc_block}",
+        *bench.lo_source(),
         "XGATE lo g 0 0 0 0 0 vdd 0 ganrz_gatenet",
         "",
         "* clock through 50 ohm",
@@ -199,15 +188,8 @@ def image_deck(header, netlist, codes):
         "RCLK clks clk 50",
         "",
         "* the -3 dBFS fs/4 pattern 6,2,2,6: cells 0 and 1 always on, 2 to 5 toggling, 6 and 7 off",
+        *bench.pattern_sources(),
     ]
-    for cell in range(bench.CELLS):
-        if cell < 2:
-            source = "{vdd}"
-        elif cell < 6:
-            source = "pulse(0 {vdd} {clock_delay+2n} 100p 100p 7.9n 16n)"
-        else:
-            source = "0"
-        lines += [f"VD{cell} d{cell}s 0 {source}", f"RD{cell} d{cell}s d{cell} 50"]
     lines += [f"XDRIVERS clk {bench.nodes('d', bench.CELLS)} 0 {bench.nodes('sel', bench.CELLS)} "
               f"{bench.nodes('swp', bench.CELLS)} {bench.nodes('swn', bench.CELLS)} vdd 0 ganrz_drivers",
               f"XARRAY outp outn cal cal g 0 {bench.array_ports()} vdd 0 ganrz_array",
@@ -265,14 +247,6 @@ def image_window(folder, log):
     _, replica = spectrum.uniform(times, replica, start, stop, 4096)
     _, tap = spectrum.uniform(times, tap, start, stop, 4096)
     return image.dbm(), abs(gate.mean() - replica.mean()) * 1e3, -tap.mean() * bench.PERIOD
-
-
-def model_figures(path):
-    """The model's figures for a parameter file, or None while the model is not in the tree."""
-    if importlib.util.find_spec("ganrz.model") is None:
-        return None
-    from ganrz import model
-    return model.figures(model.load_parameters(path))
 
 
 def main():
@@ -335,7 +309,7 @@ def main():
         path.write_text(json.dumps(parameters, indent=1) + "\n")
 
         begin = time.monotonic()
-        figures = model_figures(path)
+        figures = model.figures(model.load_parameters(path))
         seconds["model"] = time.monotonic() - begin
     except (bench.BenchError, cells.MatchingError, spectrum.MeasurementError, ValueError) as problem:
         sys.exit(f"model bench: {problem}")
@@ -362,8 +336,6 @@ def main():
     for part, value in seconds.items():
         print(f"{part}_seconds = {value:.1f}")
 
-    if figures is None:
-        sys.exit("model bench: ganrz.model is not in the tree, so the model's figures are missing")
     for name in ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "image_model_dbm"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"thermal_snr_estimate_db = {figures['thermal_snr_db']:.4f}")

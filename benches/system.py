@@ -34,9 +34,7 @@ def search_deck(header, netlist, flat):
         f'.include "{bench.ROOT}/benches/stimulus.sp"',
         f".param vpark=1 rpark=1e12 park=0 {selects}",
         "VDD vdd 0 {vdd}",
-        "VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)",
-        "RLO los lob 50",
-        "CLO lob lo {lo_dc_block}",
+        *bench.lo_source(),
         "XGATE lo g 0 0 0 0 0 vdd 0 ganrz_gatenet",
         "VPARK gpark 0 {vpark}",
         "RPARK gpark g {rpark}",
@@ -49,8 +47,7 @@ def search_deck(header, netlist, flat):
     lines += [f"VSEL{cell} sel{cell} 0 {{sel{cell}*vdd}}" for cell in range(bench.CELLS)]
     lines += bench.trim_sources()
     lines += bench.offset_devices("xarray", "g", OFFSETS, REFERENCE_OFFSET, flat)
-    lines += [".control", "save v(g)", "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n",
-              "echo \"crest_v = $&crest\"", "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
+    lines += [".control", "save v(g)", *bench.park_at_crest()]
     lines += bench.search_control("xarray", flat)
     lines += ["quit", ".endc", ".end"]
     return lines
@@ -75,9 +72,7 @@ def system_deck(header, netlist, flat, logic):
         "XBALUN outp outn tap rf ganrz_balun",
         "",
         "* LO, 50 ohm and a board DC block; troughs at odd nanoseconds",
-        "VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)",
-        "RLO los lob 50",
-        "CLO lob lo {lo_dc_block}",
+        *bench.lo_source(),
         "",
         "* clock and reset through 50 ohm",
         "VCLK clks 0 pulse(0 {vdd} {clock_delay} 100p 100p 1.9n 4n)",
@@ -86,15 +81,8 @@ def system_deck(header, netlist, flat, logic):
         "RRST rsts rst_n 50",
         "",
         "* the -3 dBFS fs/4 pattern 6,2,2,6: cells 0 and 1 always on, 2 to 5 toggling, 6 and 7 off",
+        *bench.pattern_sources(),
     ]
-    for cell in range(bench.CELLS):
-        if cell < 2:
-            source = "{vdd}"
-        elif cell < 6:
-            source = "pulse(0 {vdd} {clock_delay+2n} 100p 100p 7.9n 16n)"
-        else:
-            source = "0"
-        lines += [f"VD{cell} d{cell}s 0 {source}", f"RD{cell} d{cell}s d{cell} 50"]
     lines += bench.offset_devices("xcore.xarray", "xcore.g", OFFSETS, REFERENCE_OFFSET, flat)
     trims = " ".join(f"v(xcore.{bench.trim_node(cell, bit)})" for cell in range(bench.CELLS) for bit in range(bench.BITS))
     start = STOP - 1e-9 - WINDOW

@@ -59,9 +59,7 @@ def deck(header, netlist):
         "VDD vdd 0 {vdd}",
         "",
         "* LO through 50 ohm and a board DC block",
-        "VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)",
-        "RLO los lob 50",
-        "CLO lob lo {lo_dc_block}",
+        *bench.lo_source(),
         "XGATE lo g 0 0 0 0 0 vdd 0 ganrz_gatenet",
         "",
         "* stand-in for the park hold: G forced to the measured crest during the search",
@@ -130,9 +128,7 @@ def main():
     except bench.BenchError as problem:
         sys.exit(f"trim bench: {problem}")
     lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)",
-              "tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
-              "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
+    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest()]
     lines += bench.search_control("xarray", extracted, after_op=[
         "let current = i(vical)", "echo \"crest_park_c{cell}_b{bit} = $&current\"",
         "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""])
