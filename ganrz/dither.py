@@ -48,7 +48,7 @@ def plot(rows, path, title):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower center")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "ganrz/dither.py", "Source": "model, ideal equal cells"})
     plt.close(figure)
 
 

@@ -91,8 +91,8 @@ it. Where a row has mismatch samples, each column gives the worst of them.
 | LO amplitude at G | transmit | 0.36 to 0.44 | 0.394 | 0.393 | 0.374 | V | gatenet bench, schematic |
 | Zero region, half-width | G 0.1 V below V_DC | at least 300 | 402 | 386 | 402 | ps | gatenet bench, schematic |
 | Switch gate edge, 20 to 80 % | rise / fall | at most 100 | 38 / 23 | 50 / 26 | 34 / 22 | ps | drivers bench, schematic |
-| Phase margin, comparator mirror loop | | at least 60 | 70.9 | 72.6 | 71.1 | deg | mirror bench |
-| Phase margin, park hold loop | | at least 60 | 76.8 | 79.4 | 75.6 | deg | parkloop bench |
+| Phase margin, comparator mirror loop | | at least 60 | 70.9 | 72.6 | 71.1 | deg | mirror bench, schematic comparator, extracted array as load |
+| Phase margin, park hold loop | | at least 60 | 76.8 | 79.4 | 75.6 | deg | parkloop bench, schematic gate network, extracted array |
 
 The power row of the specification covers the transistor circuits. The logic, which ngspice runs as
 behavioural code, is quoted beside it from the flow.
@@ -199,7 +199,7 @@ are not drawn.
 | Stretch SNDR, 55 dB | 53.88 dB worst (ff) | the dithered nine-level modulator alone gives about 54.5 dB; no dither level reaches 55 dB |
 | Stretch SFDR, 66 dBc | 59.27 dBc worst (ff) | the modulator's idle tones and the trimmed mismatch |
 | Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
-| CI time, 30 min | 117 min with the model fault, about 63 min without | the whole-circuit run takes 37 to 45 min a corner on the extracted array |
+| CI time, 30 min | 117 min with the model fault, 61 min without | the whole-circuit run takes 37 to 45 min a corner on the extracted array |
 | Whole-circuit run with a reset in the middle of the search | not built | the gate network's and the sequencer's restarts are run on their own |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
 | Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min |

@@ -457,6 +457,11 @@ The slow Liberty is ss_n40C_1v60, because the kit has no 1.7 V view at -40 C, an
 view of the kit's set for these cells. The fast one is ff_n40C_1v95, faster than ff_100C_1v95 and so
 the harder case for hold.
 
+**`$isunknown` in Icarus 13.** In the logic bench, `$isunknown` on the concatenation of all the
+sequencer's outputs returned 1 at some clocks (the first clock after a later reset, and at done)
+while every bit printed as 0 or 1. The bench tests for unknowns with a reduction XOR compared against
+`1'bx` instead, and two planted RTL slips without a reset (done and trim) showed that it still finds X.
+
 **Logic power.** The logic has no clock gate, so it draws 1.73 mW at tt when calibration is idle
 (flow bench, `set_power_activity -global -activity 0`, clock only) and 1.75 mW with default
 activity. Half is the clock tree and half the flip-flops' clock pins. With the 7.56 mW of the system
@@ -546,7 +551,7 @@ signoff command plants each fault in a copy and reruns its row with two cores, s
 ran its twelve model bench samples two at a time, about 8.5 min a pair, and took about 55 min. It
 caught the fault (SFDR 54.13 dBc at ss sample 4, 54.54 dBc at tt sample 4, 57.48 dBc at ss sample 1).
 With it, CI came within 3 minutes of its 120-minute stop, so the fault now runs only with
-`--release` (`make fault-model`); the same run less that fault comes to about 63 min. The model
+`--release` (`make fault-model`). The next CI run, without it, took 3663 s (61 min), with the same figures. The model
 bench's samples took 7 to 12 min each (428 to 691 s) under the full load of the spec check, inside their
 `minutes` of 30. Both times stand on the pending list.
 
