@@ -78,7 +78,8 @@ alterparam inj_high = $&high
 alterparam inj_low = $&low
 reset
 
-tran 20p 1150n
+* G is DC here, so a 100 ps cap in place of the 20 ps default only skips idle steps
+tran 20p 1150n 0 100p
 
 meas tran idle_a avg i(vddc) from=350n to=450n
 meas tran active_a avg i(vddc) from=700n to=1148n

@@ -74,6 +74,56 @@ def array_extracted(netlist):
     return "ganrz_cell" not in models
 
 
+def without_mismatch(header):
+    """Whether the corner's header leaves the kit's mismatch switch off."""
+    return re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", header) is not None
+
+
+def merge_fingers(netlist):
+    """The netlist with the array's parallel fingers written as one device with m, and the count merged.
+
+    Fingers that share all four nets, the model and every size but the diffusion areas become one
+    instance, with each net's diffusion area and perimeter shared out evenly. Without mismatch every
+    finger of such a group carries the same current, so the circuit is unchanged. With mismatch it is
+    not, because m shares one draw among the copies, so callers merge only for a corner without it.
+    """
+    text = re.sub(r"\n\+", " ", netlist)
+    body = re.search(r"(?ims)^\.subckt\s+ganrz_array\b.*?^\.ends\b", text)
+    if not body:
+        raise BenchError("the netlist has no ganrz_array")
+    lines = body[0].splitlines()
+    groups, kept = {}, []
+    for line in lines[1:-1]:
+        words = line.split()
+        if line[:1].lower() != "x" or len(words) < 6 or "=" in "".join(words[1:6]):
+            kept.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        sizes = dict(word.lower().split("=", 1) for word in words[6:])
+        diffusion = {key: float(sizes.pop(key, 0)) for key in ("ad", "as", "pd", "ps")}
+        copies = float(sizes.pop("m", 1))
+        first, second = sorted((drain, source))
+        key = (first, gate, second, bulk, model, tuple(sorted(sizes.items())))
+        group = groups.setdefault(key, {"copies": 0.0, first: [0.0, 0.0], second: [0.0, 0.0]})
+        group["copies"] += copies
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group[net][0] += diffusion[area] * copies
+            group[net][1] += diffusion[perimeter] * copies
+    merged = []
+    for index, ((first, gate, second, bulk, model, sizes), group) in enumerate(groups.items()):
+        copies = group["copies"]
+        share = 2 if first == second else 1
+        (drain_area, drain_perimeter), (source_area, source_perimeter) = group[first], group[second]
+        words = [f"XMERGED{index}", first, gate, second, bulk, model, *(f"{name}={value}" for name, value in sizes),
+                 f"ad={drain_area / copies / share:.6g}", f"as={source_area / copies / share:.6g}",
+                 f"pd={drain_perimeter / copies / share:.6g}", f"ps={source_perimeter / copies / share:.6g}",
+                 f"m={copies:g}"]
+        merged.append(" ".join(words))
+    fingers = sum(1 for line in lines[1:-1] if line[:1].lower() == "x") - sum(1 for line in kept if line[:1].lower() == "x")
+    array = "\n".join([lines[0], *kept, *merged, lines[-1]])
+    return text[:body.start()] + array + text[body.end():], fingers, len(merged)
+
+
 def cell_node(array, name, node, flat):
     """A node inside one of the array's cells: array.name.node on the schematic, array.name_node once extracted flat."""
     return f"{array}.{name}_{node}" if flat else f"{array}.{name}.{node}"

@@ -3,6 +3,9 @@
 Seeded offset devices sit beside the cells, standing in for mismatch, so that every cell needs its own
 code. The same codes are first found by the DC search of the trim bench on the same circuit. The
 calibration time is printed only when the FSM's eight codes agree with it within one LSB.
+
+The bench runs without mismatch, so the extracted array's parallel fingers are merged into one device
+each, which leaves the circuit as it is and more than halves the run time.
 """
 
 import os
@@ -125,7 +128,14 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        flat = bench.array_extracted(pathlib.Path(netlist).read_text())
+        text = pathlib.Path(netlist).read_text()
+        flat = bench.array_extracted(text)
+        if flat and bench.without_mismatch(pathlib.Path(header).read_text()):
+            merged, fingers, devices = bench.merge_fingers(text)
+            netlist = folder / "merged.spice"
+            netlist.write_text(merged)
+            print(f"fingers_merged = {fingers}")
+            print(f"merged_devices = {devices}")
         search = bench.run(folder, "search", search_deck(header, netlist, flat))
         expected = bench.codes_from(search)
         log = bench.run(folder, "system", system_deck(header, netlist, flat, logic_include(folder)))
