@@ -4,6 +4,9 @@ Seeded offset devices sit beside the cells, standing in for mismatch, so that ev
 code. The same codes are first found by the DC search of the trim bench on the same circuit. The
 calibration time is printed only when the FSM's eight codes agree with it within one LSB.
 
+With --restart, RST_N falls again in the middle of the search and the figures are taken from the
+second calibration, which must restore G from park and find the same codes.
+
 The bench runs without mismatch, so the extracted array's parallel fingers are merged into one device
 each, which leaves the circuit as it is and more than halves the run time.
 """
@@ -23,6 +26,9 @@ REFERENCE_OFFSET = 6
 
 RELEASE = 200e-9              # reset release, after the start-up boost has charged VTERM and VR
 STOP = 3.14e-6                # DONE near 2.9 us, then 100 ns for G and the balun to settle
+RESTART = 1.6e-6              # reset again while cell 3 is searched, G parked
+RESTART_RELEASE = 1.7e-6      # three FSM clocks later
+RESTART_STOP = STOP + RESTART_RELEASE - RELEASE
 WINDOW = 128e-9               # eight periods of the 6,2,2,6 pattern, 56 of the image
 IMAGE_HZ = 437.5e6
 
@@ -56,7 +62,15 @@ def search_deck(header, netlist, flat):
     return lines
 
 
-def system_deck(header, netlist, flat, logic):
+def reset_source(restart):
+    steps = [(0, "0"), (RELEASE, "0"), (RELEASE + 100e-12, "{vdd}")]
+    if restart:
+        steps += [(RESTART, "{vdd}"), (RESTART + 100e-12, "0"), (RESTART_RELEASE, "0"), (RESTART_RELEASE + 100e-12, "{vdd}")]
+    return "VRST rsts 0 pwl(" + " ".join(f"{time:.5g} {level}" for time, level in steps) + ")"
+
+
+def system_deck(header, netlist, flat, logic, restart):
+    stop = RESTART_STOP if restart else STOP
     data = " ".join(f"d{cell}" for cell in range(bench.CELLS - 1, -1, -1))
     lines = [
         "* Ganrz system bench, calibration and transmit",
@@ -80,7 +94,7 @@ def system_deck(header, netlist, flat, logic):
         "* clock and reset through 50 ohm",
         "VCLK clks 0 pulse(0 {vdd} {clock_delay} 100p 100p 1.9n 4n)",
         "RCLK clks clk 50",
-        f"VRST rsts 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 100e-12:.4g} {{vdd}})",
+        reset_source(restart),
         "RRST rsts rst_n 50",
         "",
         "* the -3 dBFS fs/4 pattern 6,2,2,6: cells 0 and 1 always on, 2 to 5 toggling, 6 and 7 off",
@@ -88,7 +102,7 @@ def system_deck(header, netlist, flat, logic):
     ]
     lines += bench.offset_devices("xcore.xarray", "xcore.g", OFFSETS, REFERENCE_OFFSET, flat)
     trims = " ".join(f"v(xcore.{bench.trim_node(cell, bit)})" for cell in range(bench.CELLS) for bit in range(bench.BITS))
-    start = STOP - 1e-9 - WINDOW
+    start = stop - 1e-9 - WINDOW
     lines += [
         "",
         "* ngspice lowers trtol to 1 for XSPICE devices, and the latch needs it: with xtrtol at 3, twelve",
@@ -96,8 +110,8 @@ def system_deck(header, netlist, flat, logic):
         ".option klu",
         ".control",
         f"save v(vdd) v(rf) v(done) v(rst_n) v(xcore.g) v(xcore.xgate.vr) i(vdd) i(vtap) {trims}",
-        f"tran 100p {STOP:.4g}",
-        "meas tran t_release when v(rst_n)=0.9 rise=1",
+        f"tran 100p {stop:.4g}",
+        f"meas tran t_release when v(rst_n)=0.9 rise={2 if restart else 1}",
         "meas tran t_done when v(done)=0.9 rise=1",
         "let cal_time = (t_done - t_release) * 1e6",
         "echo \"fsm_cal_time_us = $&cal_time\"",
@@ -127,6 +141,9 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    restart = sys.argv[1:] == ["--restart"]
+    if sys.argv[1:] not in ([], ["--restart"]):
+        sys.exit(f"system bench: unknown arguments {sys.argv[1:]}")
     try:
         text = pathlib.Path(netlist).read_text()
         flat = bench.array_extracted(text)
@@ -138,7 +155,7 @@ def main():
             print(f"merged_devices = {devices}")
         search = bench.run(folder, "search", search_deck(header, netlist, flat))
         expected = bench.codes_from(search)
-        log = bench.run(folder, "system", system_deck(header, netlist, flat, logic_include(folder)))
+        log = bench.run(folder, "system", system_deck(header, netlist, flat, logic_include(folder), restart))
         found = [int(bench.figure(log, f"fsm_code_{cell}")) for cell in range(bench.CELLS)]
         cal_time = bench.figure(log, "fsm_cal_time_us")
         power = bench.figure(log, "power_mw")
@@ -147,15 +164,21 @@ def main():
         _, done = spectrum.read_table(folder / "done.txt")
         _, gate = spectrum.read_table(folder / "gate.txt")
         _, replica = spectrum.read_table(folder / "replica.txt")
-        stop = STOP - 1e-9
+        stop = (RESTART_STOP if restart else STOP) - 1e-9
         image = spectrum.tone(times, rf, stop - WINDOW, stop, IMAGE_HZ)
         # G against the replica level over the last unpark step, just before the gate is released
         high = [index for index, level in enumerate(done) if level > vdd / 2]
+        if restart and high and times[high[0]] < RESTART_RELEASE:
+            raise bench.BenchError("DONE rose before the restart")
         if not high or times[high[0]] + bench.PERIOD > stop - WINDOW:
             raise bench.BenchError("DONE did not rise before the transmit window")
         last_step = (times[high[0]] - 20e-9, times[high[0]] - 2e-9)
         _, at_done = spectrum.uniform(times, gate, *last_step, 256)
         _, settled = spectrum.uniform(times, replica, *last_step, 256)
+        if restart:
+            # G above its replica level just before the restart shows that the reset met a parked gate
+            _, parked = spectrum.uniform(times, gate, RESTART - 16e-9, RESTART, 256)
+            _, level = spectrum.uniform(times, replica, RESTART - 16e-9, RESTART, 256)
     except (bench.BenchError, spectrum.MeasurementError) as problem:
         sys.exit(f"system bench: {problem}")
 
@@ -169,6 +192,8 @@ def main():
     print(f"image_dbm = {image.dbm():.4f}")
     print(f"power_mw = {power:.4f}")
     print(f"gate_error_mv = {abs(at_done.mean() - settled.mean()) * 1e3:.4f}")
+    if restart:
+        print(f"park_at_restart_mv = {(parked.mean() - level.mean()) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

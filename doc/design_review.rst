@@ -124,7 +124,9 @@ Second review
        restore, sample and park, and judges the second park level against the crest taken at rest.
        The ``logic`` bench resets the sequencer in the middle of the search at a seeded clock and
        checks that the restart begins with the restore phase and finds the right codes again (row
-       logic_bench). The whole-circuit run with a mid-search reset is not built, on the pending list.
+       logic_bench). The ``system_restart`` bench resets the whole core on transistors while cell 3
+       is searched, with G parked, and judges the second calibration's codes and time (project rows
+       restart_codes and restart_cal_time, at tt).
 
 Review of the first circuit and the layout plan
 -----------------------------------------------

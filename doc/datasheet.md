@@ -200,7 +200,6 @@ are not drawn.
 | Stretch SFDR, 66 dBc | 59.27 dBc worst (ff) | the modulator's idle tones and the trimmed mismatch |
 | Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
 | CI time, 30 min | 117 min with the model fault, 61 min without | the whole-circuit run takes 37 to 45 min a corner on the extracted array |
-| Whole-circuit run with a reset in the middle of the search | not built | the gate network's and the sequencer's restarts are run on their own |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
 | Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min |
 

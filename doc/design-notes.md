@@ -206,6 +206,15 @@ the mirror's output resistance, so only a trial this close to a boundary can go 
 trtol 1 and KLU: 643 s at tt, 750 s at ss and 674 s at ff, inside the budget of 15 minutes a
 corner.
 
+**Reset in the middle of the search.** `system.py --restart` (bench `system_restart`) releases
+RST_N at 200 ns as before, pulls it low again at 1.6 us, while cell 3 is searched and G sits
+380 mV above its replica level in park, and releases it at 1.7 us. Extracted array with merged
+fingers, signoff sim at tt, alone on the machine: the second calibration found the same eight codes
+as the DC search (22 19 12 21 9 17 14 20), took 2.69741 us from the second release, and left G
+0.015 mV from VR at DONE, with the image at -12.622 dBm. The run took 24 min 14 s, so it runs at tt
+only (rows restart_codes and restart_cal_time). The restart bench covers the gate network's restart
+at every corner.
+
 **CI wall time.** The CI run of 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, eight
 cores) took 876 s, of which 860 s were the spec check, inside the budget of 30 minutes.
 
@@ -423,6 +432,30 @@ and ngspice's device bypass changed the charges by 1.4 % without saving time, so
 at 20 ps over 2 us. With a 50 ps cap the extracted gatenet bench at ff took 9 min 19 s of CPU
 against 4 min 51 s at 100 ps, and the figures moved by at most 1 mV of LO amplitude, 0.2 % of park
 error and 0.04 mV of unpark error. Both benches now cap the step at 50 ps.
+
+**Merged fingers in the system bench.** The system bench runs without mismatch, so every finger of
+a group that shares its four nets, model and size carries the same current, and the bench writes
+each such group of the extraction as one device with `m` (diffusion areas and perimeters shared out
+evenly, their sums kept). The extracted array's 759 fingers become 150 devices, and the rest of the
+core (the drivers' 304 transistors above all) is left as it is. The mismatch benches (trim, model)
+never merge, because `m` gives a group one draw. The same run at tt before and after (signoff sim
+of the system bench, alone on the machine for the merged run; CI run of 2026-12-20 at commit
+b96f1eb for the other):
+
+| System bench, tt, extracted | Fingers | Merged |
+| --- | --- | --- |
+| codes, cells 0 to 7 | 22 19 12 21 9 17 14 20 | 22 19 12 21 9 17 14 20 |
+| cal_time_us | 2.69741 | 2.69741 |
+| image_dbm | -12.6161 | -12.6167 |
+| power_mw | 7.5647 | 7.5659 |
+| gate_error_mv | 0.0196 | 0.0195 |
+| run time | 44 min under load | 13 min 22 s |
+
+**The comparator bench stepped at 20 ps for 1150 ns.** Without a maximum step ngspice caps the step
+at the print step, so `tran 20p 1150n` took 57,500 steps on a circuit whose G is DC. With a 100 ps cap
+the bench took 90 s at tt (signoff sim, alone), and at every corner the figures moved by at most
+0.02 mV of smallest latch input (15.434 against 15.430 mV at tt, 13.245 against 13.227 at ss,
+8.242 against 8.242 at ff) and 0.01 ns of park settling, with no wrong decision.
 
 **CI.** The CI run of 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, eight cores) took
 64 min 19 s, of which the models configuration's spec check was 3795 s and the array's configuration
