@@ -1,0 +1,66 @@
+import importlib.util
+import pathlib
+import re
+import sys
+import unittest
+
+CASES = pathlib.Path(__file__).parent / "cases"
+BENCHES = pathlib.Path(__file__).parent.parent / "benches"
+
+sys.path.insert(0, str(BENCHES))
+spec = importlib.util.spec_from_file_location("ganrz_bench", BENCHES / "ganrz_bench.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def devices(text, cell):
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", text)[0]
+    found = []
+    for line in body.splitlines()[1:-1]:
+        if line[:1].lower() == "x":
+            words = line.split()
+            found.append((words[1:6], dict(word.split("=") for word in words[6:])))
+    return found
+
+
+class MergeTest(unittest.TestCase):
+    def setUp(self):
+        self.text = (CASES / "array_fingers.spice").read_text()
+        self.merged, self.fingers, self.count = bench.merge_fingers(self.text)
+
+    def test_parallel_fingers_become_one_device(self):
+        self.assertEqual((self.fingers, self.count), (7, 4))
+        copies = sorted(float(sizes["m"]) for _, sizes in devices(self.merged, "ganrz_array"))
+        self.assertEqual(copies, [1, 2, 2, 2])
+
+    def test_diffusion_of_each_net_is_kept(self):
+        def per_net(found):
+            totals = {}
+            for (drain, _, source, _, _), sizes in found:
+                copies = float(sizes.get("m", 1))
+                for net, area in ((drain, "ad"), (source, "as")):
+                    totals[net] = totals.get(net, 0) + float(sizes[area]) * copies
+            return totals
+        before, after = per_net(devices(re.sub(r"\n\+", " ", self.text), "ganrz_array")), per_net(devices(self.merged, "ganrz_array"))
+        self.assertEqual(before.keys(), after.keys())
+        for net in before:
+            self.assertAlmostEqual(before[net], after[net], places=9)
+
+    def test_other_cells_and_capacitors_are_left(self):
+        self.assertEqual(len(devices(self.merged, "ganrz_gatenet")), 2)
+        self.assertIn("Cw0 OUTP G 2.5e-16", self.merged)
+
+    def test_netlist_without_array_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.merge_fingers(".subckt other A B\n.ends\n")
+
+
+class MismatchSwitchTest(unittest.TestCase):
+    def test_header_switch(self):
+        self.assertTrue(bench.without_mismatch("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n"))
+        self.assertFalse(bench.without_mismatch("* tt\n.param MC_MM_SWITCH=1\n"))
+        self.assertFalse(bench.without_mismatch("* a header that names no switch\n"))
+
+
+if __name__ == "__main__":
+    unittest.main()
