@@ -198,5 +198,8 @@ were found by reading the first circuit's netlists, benches and CI run.
        extraction added its devices.
      - serious
      - Measured on the extraction: 37 to 45 min a corner. The gate network benches cap their step at
-       50 ps instead of 20 ps; ``minutes`` is 90 on the system bench. Not fixed: CI took 64 min.
+       50 ps instead of 20 ps; ``minutes`` is 90 on the system bench. The system bench, which runs
+       without mismatch, now merges the extraction's parallel fingers (759 into 150 devices, same
+       codes and figures) and took 13.5 to 15 min a corner in CI, inside its budget. The 30-minute
+       aim is still missed: CI took 48 min.
      - Run times and CI time in the design notes (Run time on the extracted array); pending list.

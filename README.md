@@ -29,7 +29,7 @@ transistor runs at each corner and mismatch sample, gives the SNDR and SFDR at t
 
 ## Results
 
-The figures come from the CI run of 2026-12-20 that first held the model bench (`.ci/run` on a
+The figures come from the CI run of 2026-12-20 that first held the whole-circuit restart (`.ci/run` on a
 clean clone, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`). The unit array is extracted from its layout
 (capacitance only) in every bench that holds it. The drivers, gate network and comparator are
 schematics. The worst corner is named, and the trim bench runs 8 mismatch samples a corner.
@@ -42,7 +42,7 @@ schematics. The worst corner is named, and the trim bench runs 8 mismatch sample
 | zout | at least 10 kohm | 109.8 kohm (ss, 85 C) | zout bench, extracted array (both configurations) |
 | image_typ | at least -16 dBm | -12.62 dBm (tt) | system bench, extracted array |
 | image | at least -19 dBm | -14.05 dBm (ff); ss -11.38 dBm | system bench, extracted array |
-| power | at most 10 mW | 7.56 mW (tt); the logic adds 1.73 mW (flow estimate) | system bench, extracted array |
+| power | at most 10 mW | 7.57 mW (tt); the logic adds 1.73 mW (flow estimate) | system bench, extracted array |
 | mirror_stability | at least 60 deg | 70.9 deg (tt); ss 72.6, ff 71.1 | mirror bench, extracted array as load |
 | DRC, LVS | clean, match | 0 errors (KLayout and Magic), LVS match | ganrz_array configuration, drawn array |
 | sndr | at least 50 dB | 53.88 dB (ff); tt 54.07, ss 54.15; untrimmed down to 51.98 | model bench, 4 samples a corner, parameters from the extracted array |
@@ -56,23 +56,26 @@ schematics. The worst corner is named, and the trim bench runs 8 mismatch sample
 The project's own rows are met at every corner in the same run: the park loop's phase margin
 (75.6 deg at ff, at least 60), the gate network (LO amplitude at G 0.374 to 0.394 V, zero region
 386 ps and up, park level +0.17 to +1.83 % of the crest overdrive), the restart, comparator and
-driver rows. The four planted faults were caught: the mirror's bypass capacitor typo by
-mirror_stability, the layout's short trim bit by LVS, the sequencer's reversed comparator sense by
-logic_bench, and the mirror's output pfet at a tenth of its width (every code 0) by sfdr, at
-54.13 dBc in one ss sample. In a 48-sample mismatch run of the trim bench on the extracted array
+driver rows. In the whole-circuit restart (tt), a reset while cell 3 is searched, the second
+calibration found the same codes as the DC search and took 2.697 us.
+
+Three planted faults were caught in this run: the mirror's bypass capacitor typo by
+mirror_stability, the layout's short trim bit by LVS and the sequencer's reversed comparator sense
+by logic_bench. The fourth, the mirror's output pfet at a tenth of its width (every code 0), runs
+only at a release and was caught by sfdr in the earlier CI run that held it, at 54.13 dBc in one ss
+sample. In a 48-sample mismatch run of the trim bench on the extracted array
 (outside CI, design notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff).
 The crossed corners are in the design notes too. The last lines of the two configurations were
 
     SIGNOFF PASS ganrz: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS ganrz_array: 6 passed; not applicable: lef, rebuilt, goals
 
-The run took 117 minutes against the 30-minute aim: 61 minutes of bench runs, led by the system
-bench at 37 to 45 minutes a corner, and 55 minutes of planted faults, nearly all the model fault,
-which reruns twelve model bench samples two at a time. That fault now runs only with `make
-fault-model` (signoff's `--release`). The next CI run on a clean clone, with the benches' shared
-deck pieces gathered into one file and every figure the same, took 61 minutes (3663 s) with both
-configurations at SIGNOFF PASS. Both times stand on the pending list, with the stretch rows and the
-model bench's run time. The datasheet is in `doc/datasheet.md`.
+The run took 48 minutes (2890 s) against the 30-minute aim, on eight cores with 303 minutes of CPU.
+The system bench, which runs without mismatch, merges the extraction's parallel fingers and took
+13.5 to 15 minutes a corner, and the whole-circuit restart (21.5 minutes) ran last. The model fault
+reruns twelve model bench samples, so it runs only with `make fault-model` (signoff's `--release`).
+The CI time, the stretch rows and the model bench's run time stand on the pending list. The
+datasheet is in `doc/datasheet.md`.
 
 ## Use
 

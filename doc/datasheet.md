@@ -54,7 +54,9 @@ core's main figure is the SNDR in 4 MHz around 437.5 MHz.
 
 The FSM runs one step every eight clocks (31.25 MHz). After reset is released it goes through the
 phases below, then holds its codes and raises DONE. A reset in the middle of the sequence starts it
-again from the restore phase, which removes any park charge from the coupling capacitor.
+again from the restore phase, which removes any park charge from the coupling capacitor. In the
+whole-circuit run with a reset while cell 3 is searched (system_restart bench, tt, extracted array)
+the second calibration found the same eight codes as the first and took the same 2.697 us.
 
 | Phase | Steps | Time | What happens |
 | --- | --- | --- | --- |
@@ -71,7 +73,7 @@ mirror and latch, so the comparator's offset becomes a gain error common to all 
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-20 that first held the model bench (`.ci/run`
+Every figure below comes from the CI run of 2026-12-20 that first held the whole-circuit restart (`.ci/run`
 on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`).
 The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, resistors and capacitors high) and ff (1.9 V,
 85 C, low). The unit array is extracted from its layout (capacitance only) in every bench that holds
@@ -86,7 +88,7 @@ it. Where a row has mismatch samples, each column gives the worst of them.
 | Charge change for a data edge ±150 ps about the zero point | one cell | at most 0.2 | 0.007 | 0.030 | 0.017 | % | edge bench, extracted |
 | Output impedance of one cell at 437.5 MHz | gate at crest, 85 C | at least 10 | | 109.8 | | kohm | zout bench, extracted |
 | Image power into 50 ohm | 6,2,2,6 pattern after calibration | at least −16 (tt), −19 | −12.62 | −11.38 | −14.05 | dBm | system bench, extracted |
-| Supply power, analog | calibration idle | at most 10 | 7.56 | | | mW | system bench, extracted |
+| Supply power, analog | calibration idle | at most 10 | 7.57 | | | mW | system bench, extracted |
 | Supply power, logic | calibration idle, clock running | | 1.73 | | | mW | flow bench, OpenROAD estimate |
 | LO amplitude at G | transmit | 0.36 to 0.44 | 0.394 | 0.393 | 0.374 | V | gatenet bench, schematic |
 | Zero region, half-width | G 0.1 V below V_DC | at least 300 | 402 | 386 | 402 | ps | gatenet bench, schematic |
@@ -167,7 +169,7 @@ calibration, a reset in the middle of the search and the restart after it, and c
 at every clock: 0 failures.
 
 The logic has no clock gate, so its power hardly changes when calibration is idle. With the analog
-power of the system bench the core draws about 9.3 mW (7.56 mW of the system bench and 1.73 mW of the logic) at tt.
+power of the system bench the core draws about 9.3 mW (7.57 mW of the system bench and 1.73 mW of the logic) at tt.
 
 ## Layout
 
@@ -199,7 +201,7 @@ are not drawn.
 | Stretch SNDR, 55 dB | 53.88 dB worst (ff) | the dithered nine-level modulator alone gives about 54.5 dB; no dither level reaches 55 dB |
 | Stretch SFDR, 66 dBc | 59.27 dBc worst (ff) | the modulator's idle tones and the trimmed mismatch |
 | Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
-| CI time, 30 min | 117 min with the model fault, 61 min without | the whole-circuit run takes 37 to 45 min a corner on the extracted array |
+| CI time, 30 min | 48 min on eight cores, 303 min of CPU | the mismatch benches (trim and model) take 169 of those minutes; a two-core machine would pass the 120-minute stop |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
 | Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min |
 

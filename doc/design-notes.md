@@ -468,6 +468,29 @@ about 45 min (ss). The longest bench is the system bench at ss, three times its 
 whole run was 308 min, so a two-core machine would need over two hours. This stands on the pending
 list.
 
+**CI with merged fingers in the system bench.** The CI run of 2026-12-20 at the commit that added
+the whole-circuit restart (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else
+on the machine) took 48 min 10 s, with 302.5 min of user CPU. The models configuration's spec check
+took 2828 s, the array's configuration under a minute, and both ended SIGNOFF PASS. Every figure
+but the system bench's was the same as in the run before, and those moved by 0.0006 dB of image and
+0.0012 mW of power. Wall time of each bench's runs, summed over its corners and samples:
+
+| Bench | Runs | Minutes, summed | Each |
+| --- | --- | --- | --- |
+| model | 12 | 92.4 | 6.4 to 8.7 |
+| trim | 24 | 76.6 | 2.8 to 3.5 |
+| system | 3 | 42.7 | 13.5 to 15.0 |
+| gatenet | 3 | 23.4 | 7.3 to 8.1 |
+| restart | 3 | 23.1 | 7.5 to 7.8 |
+| system_restart | 1 | 21.5 | 21.5 |
+| drivers, edge, comparator, flow and the rest | 18 | 24.1 | up to 3.1 |
+
+The system bench is now inside its 15-minute budget. signoff starts the runs in the order of the
+rows, the locked file's first, so the whole-circuit restart started 24 minutes in, behind the
+model bench's twelve samples, and ran alone for its last ten minutes. The aim of 30 minutes is
+still missed, and a two-core machine would need about two and a half hours. Both stand on the
+pending list.
+
 ## Calibration logic timing
 
 **The first sequencer missed setup by 3 ns at the slow corner.** In the stock OpenROAD flow (flow
