@@ -471,8 +471,8 @@ list.
 **CI with merged fingers in the system bench.** The CI run of 2026-12-20 at the commit that added
 the whole-circuit restart (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else
 on the machine) took 48 min 10 s, with 302.5 min of user CPU. The models configuration's spec check
-took 2828 s, the array's configuration under a minute, and both ended SIGNOFF PASS. Every figure
-but the system bench's was the same as in the run before, and those moved by 0.0006 dB of image and
+took 2828 s, the array's configuration under a minute, and both ended SIGNOFF PASS. Every row's
+figure but the system bench's was the same as in the run before, and those moved by 0.0006 dB of image and
 0.0012 mW of power. Wall time of each bench's runs, summed over its corners and samples:
 
 | Bench | Runs | Minutes, summed | Each |
@@ -486,8 +486,8 @@ but the system bench's was the same as in the run before, and those moved by 0.0
 | drivers, edge, comparator, flow and the rest | 18 | 24.1 | up to 3.1 |
 
 The system bench is now inside its 15-minute budget. signoff starts the runs in the order of the
-rows, the locked file's first, so the whole-circuit restart started 24 minutes in, behind the
-model bench's twelve samples, and ran alone for its last ten minutes. The aim of 30 minutes is
+rows, the locked file's first, so the whole-circuit restart started 25 minutes into the spec check,
+behind the model bench's twelve samples, and ran alone for its last nine minutes. The aim of 30 minutes is
 still missed, and a two-core machine would need about two and a half hours. Both stand on the
 pending list.
 
