@@ -72,7 +72,8 @@ The crossed corners are in the design notes too. The last lines of the two confi
 
 The run took 48 minutes (2890 s) against the 30-minute aim, on eight cores with 303 minutes of CPU.
 The system bench, which runs without mismatch, merges the extraction's parallel fingers and took
-13.5 to 15 minutes a corner, and the whole-circuit restart (21.5 minutes) ran last. The model fault
+13.5 to 15 minutes a corner, and the whole-circuit restart (21.5 minutes) ran last. A second run
+with only documents changed gave the same figures in 56 minutes. The model fault
 reruns twelve model bench samples, so it runs only with `make fault-model` (signoff's `--release`).
 The CI time, the stretch rows and the model bench's run time stand on the pending list. The
 datasheet is in `doc/datasheet.md`.

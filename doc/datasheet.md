@@ -201,7 +201,7 @@ are not drawn.
 | Stretch SNDR, 55 dB | 53.88 dB worst (ff) | the dithered nine-level modulator alone gives about 54.5 dB; no dither level reaches 55 dB |
 | Stretch SFDR, 66 dBc | 59.27 dBc worst (ff) | the modulator's idle tones and the trimmed mismatch |
 | Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
-| CI time, 30 min | 48 min on eight cores, 303 min of CPU | the mismatch benches (trim and model) take 169 of those minutes; a two-core machine would pass the 120-minute stop |
+| CI time, 30 min | 48 and 56 min on eight cores, 303 and 362 min of CPU, in two runs | the mismatch benches (trim and model) take 169 of those minutes; a two-core machine would pass the 120-minute stop |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
 | Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min |
 

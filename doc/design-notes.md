@@ -489,7 +489,9 @@ The system bench is now inside its 15-minute budget. signoff starts the runs in 
 rows, the locked file's first, so the whole-circuit restart started 25 minutes into the spec check,
 behind the model bench's twelve samples, and ran alone for its last nine minutes. The aim of 30 minutes is
 still missed, and a two-core machine would need about two and a half hours. Both stand on the
-pending list.
+pending list. A second CI run an hour later, with only documents changed, gave every row's figure
+again to the last digit but took 56 min 15 s with 361.7 min of user CPU, the whole-circuit restart
+25.5 min of it, so the machine's speed alone moves the CI time by about a sixth.
 
 ## Calibration logic timing
 
