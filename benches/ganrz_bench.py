@@ -92,12 +92,13 @@ def merge_fingers(netlist):
     if not body:
         raise BenchError("the netlist has no ganrz_array")
     lines = body[0].splitlines()
-    groups, kept = {}, []
+    groups, kept, fingers = {}, [], 0
     for line in lines[1:-1]:
         words = line.split()
         if line[:1].lower() != "x" or len(words) < 6 or "=" in "".join(words[1:6]):
             kept.append(line)
             continue
+        fingers += 1
         drain, gate, source, bulk, model = words[1:6]
         sizes = dict(word.lower().split("=", 1) for word in words[6:])
         diffusion = {key: float(sizes.pop(key, 0)) for key in ("ad", "as", "pd", "ps")}
@@ -119,7 +120,6 @@ def merge_fingers(netlist):
                  f"pd={drain_perimeter / copies / share:.6g}", f"ps={source_perimeter / copies / share:.6g}",
                  f"m={copies:g}"]
         merged.append(" ".join(words))
-    fingers = sum(1 for line in lines[1:-1] if line[:1].lower() == "x") - sum(1 for line in kept if line[:1].lower() == "x")
     array = "\n".join([lines[0], *kept, *merged, lines[-1]])
     return text[:body.start()] + array + text[body.end():], fingers, len(merged)
 

@@ -28,7 +28,6 @@ RELEASE = 200e-9              # reset release, after the start-up boost has char
 STOP = 3.14e-6                # DONE near 2.9 us, then 100 ns for G and the balun to settle
 RESTART = 1.6e-6              # reset again while cell 3 is searched, G parked
 RESTART_RELEASE = 1.7e-6      # three FSM clocks later
-RESTART_STOP = STOP + RESTART_RELEASE - RELEASE
 WINDOW = 128e-9               # eight periods of the 6,2,2,6 pattern, 56 of the image
 IMAGE_HZ = 437.5e6
 
@@ -69,8 +68,13 @@ def reset_source(restart):
     return "VRST rsts 0 pwl(" + " ".join(f"{time:.5g} {level}" for time, level in steps) + ")"
 
 
+def stop_time(restart):
+    """End of the transient: the restart delays DONE by the time from the first release to the second."""
+    return STOP + (RESTART_RELEASE - RELEASE if restart else 0)
+
+
 def system_deck(header, netlist, flat, logic, restart):
-    stop = RESTART_STOP if restart else STOP
+    stop = stop_time(restart)
     data = " ".join(f"d{cell}" for cell in range(bench.CELLS - 1, -1, -1))
     lines = [
         "* Ganrz system bench, calibration and transmit",
@@ -164,7 +168,7 @@ def main():
         _, done = spectrum.read_table(folder / "done.txt")
         _, gate = spectrum.read_table(folder / "gate.txt")
         _, replica = spectrum.read_table(folder / "replica.txt")
-        stop = (RESTART_STOP if restart else STOP) - 1e-9
+        stop = stop_time(restart) - 1e-9
         image = spectrum.tone(times, rf, stop - WINDOW, stop, IMAGE_HZ)
         # G against the replica level over the last unpark step, just before the gate is released
         high = [index for index, level in enumerate(done) if level > vdd / 2]
