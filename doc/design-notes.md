@@ -453,7 +453,7 @@ b96f1eb for the other):
 
 **The comparator bench stepped at 20 ps for 1150 ns.** Without a maximum step ngspice caps the step
 at the print step, so `tran 20p 1150n` took 57,500 steps on a circuit whose G is DC. With a 100 ps cap
-the bench took 90 s at tt (signoff sim, alone), and at every corner the figures moved by at most
+the bench took 90 s at tt (signoff sim, extracted array and schematic comparator, alone), and at every corner the figures moved by at most
 0.02 mV of smallest latch input (15.434 against 15.430 mV at tt, 13.245 against 13.227 at ss,
 8.242 against 8.242 at ff) and 0.01 ns of park settling, with no wrong decision.
 
