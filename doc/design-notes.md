@@ -151,7 +151,8 @@ The park rows after the change (CI run of 2026-12-20, extracted array): park_err
 -0.24 / 0.55 / 1.71 % at tt / ss / ff.
 
 **Start-up.** No block is self-biased. Every bias current starts from a resistor to VDD into a
-diode-connected device, which has no zero-current state: VR (XRR into XMR), the park bias NB (XRBI into
+diode-connected device, which has no zero-current state: VR (XRR into XMR), the park bias NB (XRBI
+into
 XMNB) with the OTA's bias mirrored from it, VTERM (a divider) and the comparator's NB (XRB into XMBD).
 The comparator's mirror loop and the HOLD loop each have one operating point, and the cross-coupled
 pairs in the drivers and the comparator are data latches that are written every cycle. The supply
@@ -164,7 +165,8 @@ and drivers benches ramp the supply from 0 V too.
 devices are present, so the first system bench set `.option xtrtol=7` to give the analog devices
 their usual truncation tolerance back. At that setting two of the FSM's eight codes came out 2 LSB
 from those of the DC search at tt; the looser error control lets the StrongARM latch's
-regeneration be integrated too coarsely to resolve its decisions. Runs at tt, one thread each, with other runs on the machine (signoff sim, system
+regeneration be integrated too coarsely to resolve its decisions. Runs at tt, one thread each, with
+other runs on the machine (signoff sim, system
 bench):
 
 | Options | Largest code difference at tt | Run time at tt |
@@ -283,10 +285,38 @@ with the extracted array is 0.374 V (gatenet bench, CI run of 2026-12-20), again
 schematic and the 0.36 V row.
 
 The extraction has 759 transistors, one a finger, against 154 instances in the schematic. Netgen
-merges the fingers for LVS. zout at ss and 85 C is 109.8 kohm on the extraction (array
-configuration) and 68.8 kohm on the schematic without its wire loads (signoff sim zout). We have not
-traced the difference. The drawn switches put N1 on their two inner contacts, so N1 carries less
-junction than the schematic's AS, and each switch finger is its own device.
+merges the fingers for LVS. The schematic's diffusion areas and perimeters are those that Magic
+extracts from the drawn fingers, summed over each device. Each switch has its drain on the three
+outer contacts and N1 on the two inner ones, which keeps C(N1) small.
+
+zout at ss and 85 C is 109.8 kohm on the extraction (array configuration) and 71.5 kohm on the
+schematic (signoff sim zout with --schematic, 2026-12-21). The difference is the drain-to-source coupling of the
+cell's own switch. The extraction has 3.56 fF from OUTP to N1 in every cell. 3.07 fF of it lies
+between the contact stripes of the kit's nfet generator and the rest in the met2 above them, and
+BSIM has no such capacitance. When the cell is on, the current through this coupling enters N1 and
+returns to OUTP through M2, so OUTP hardly sees it. When the cell is off, M3 carries it to OUTN and
+OUTP sees all of it. The coupling therefore cancels most of the capacitive part of Y_on − Y_off, and
+what remains is the resistive part, which is about the same on both netlists. Moving the coupling
+from one netlist to the other moves the figure with it:
+
+| Netlist (ss, 85 C) | C(N1) | C(OUTP) | Re(Y_on − Y_off) | Im(Y_on − Y_off)/ω | zout | zout_terminal |
+| --- | --- | --- | --- | --- | --- | --- |
+| Schematic | 99.5 fF | 112.6 fF | 8.39 uS | 4.07 fF | 71.5 kohm | 3.23 kohm |
+| Schematic with 3.56 fF from OUTP to N1 | 103.1 fF | 141.1 fF | 8.07 uS | 0.59 fF | 121.5 kohm | 2.58 kohm |
+| Extraction | 127.3 fF | 274.3 fF | 8.12 uS | 1.50 fF | 109.8 kohm | 1.33 kohm |
+| Extraction without the OUTP-to-N1 coupling | 123.8 fF | 245.8 fF | 8.51 uS | 4.97 fF | 62.1 kohm | 1.48 kohm |
+
+The figures come from AC runs at 437.5 MHz made from the zout bench's own decks, with C3 switched
+onto OUTP. C(N1) is taken with an AC current into N1, and C(OUTP) with the cell on. M2's g_m·r_o is
+the same on both netlists (20.9, or 23.3 with g_mb), and ngspice reads the drawn areas and
+perimeters for every finger of the extraction. The extraction's extra 162 fF on OUTP is the bus (78
+fF to VSS, 46 fF to OUTN and 32 fF to the nine N1 nodes). It is present whether the cell is on or
+off, so it lowers only zout_terminal. The extra 28 fF on N1 is the extracted N1 wiring. The zout row
+trusts the extraction, because it holds the devices as drawn, the wiring and the coupling, which is
+in the silicon. The margin does not rest on the cancellation, though: without the coupling the
+extraction still gives 62.1 kohm against the 10 kohm row. Before the schematic took the drawn areas,
+it had the switches' drains on the inner contacts and 1 um of extra perimeter a stripe, and read
+68.8 kohm.
 
 **Layout failures met.**
 - A single short trim switch finger's gate contact was under met1's minimum area, and its vias were
@@ -453,7 +483,8 @@ b96f1eb for the other):
 
 **The comparator bench stepped at 20 ps for 1150 ns.** Without a maximum step ngspice caps the step
 at the print step, so `tran 20p 1150n` took 57,500 steps on a circuit whose G is DC. With a 100 ps cap
-the bench took 90 s at tt (signoff sim, extracted array and schematic comparator, alone), and at every corner the figures moved by at most
+the bench took 90 s at tt (signoff sim, extracted array and schematic comparator, alone), and at
+every corner the figures moved by at most
 0.02 mV of smallest latch input (15.434 against 15.430 mV at tt, 13.245 against 13.227 at ss,
 8.242 against 8.242 at ff) and 0.01 ns of park settling, with no wrong decision.
 
@@ -472,7 +503,8 @@ list.
 the whole-circuit restart (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else
 on the machine) took 48 min 10 s, with 302.5 min of user CPU. The models configuration's spec check
 took 2828 s, the array's configuration under a minute, and both ended SIGNOFF PASS. Every row's
-figure but the system bench's was the same as in the run before, and those moved by 0.0006 dB of image and
+figure but the system bench's was the same as in the run before, and those moved by 0.0006 dB of
+image and
 0.0012 mW of power. Wall time of each bench's runs, summed over its corners and samples:
 
 | Bench | Runs | Minutes, summed | Each |
@@ -487,7 +519,8 @@ figure but the system bench's was the same as in the run before, and those moved
 
 The system bench is now inside its 15-minute budget. signoff starts the runs in the order of the
 rows, the locked file's first, so the whole-circuit restart started 25 minutes into the spec check,
-behind the model bench's twelve samples, and ran alone for its last nine minutes. The aim of 30 minutes is
+behind the model bench's twelve samples, and ran alone for its last nine minutes. The aim of 30
+minutes is
 still missed, and a two-core machine would need about two and a half hours. Both stand on the
 pending list. A second CI run an hour later, with only documents changed, gave every row's figure
 again to the last digit but took 56 min 15 s with 361.7 min of user CPU, the whole-circuit restart
@@ -518,7 +551,8 @@ the harder case for hold.
 **`$isunknown` in Icarus 13.** In the logic bench, `$isunknown` on the concatenation of all the
 sequencer's outputs returned 1 at some clocks (the first clock after a later reset, and at done)
 while every bit printed as 0 or 1. The bench tests for unknowns with a reduction XOR compared against
-`1'bx` instead, and two planted RTL slips without a reset (done and trim) showed that it still finds X.
+`1'bx` instead, and two planted RTL slips without a reset (done and trim) showed that it still finds
+X.
 
 **Logic power.** The logic has no clock gate, so it draws 1.73 mW at tt when calibration is idle
 (flow bench, `set_power_activity -global -activity 0`, clock only) and 1.75 mW with default
@@ -609,8 +643,10 @@ signoff command plants each fault in a copy and reruns its row with two cores, s
 ran its twelve model bench samples two at a time, about 8.5 min a pair, and took about 55 min. It
 caught the fault (SFDR 54.13 dBc at ss sample 4, 54.54 dBc at tt sample 4, 57.48 dBc at ss sample 1).
 With it, CI came within 3 minutes of its 120-minute stop, so the fault now runs only with
-`--release` (`make fault-model`). The next CI run, without it, took 3663 s (61 min), with the same figures. The model
-bench's samples took 7 to 12 min each (428 to 691 s) under the full load of the spec check, inside their
+`--release` (`make fault-model`). The next CI run, without it, took 3663 s (61 min), with the same
+figures. The model
+bench's samples took 7 to 12 min each (428 to 691 s) under the full load of the spec check, inside
+their
 `minutes` of 30. Both times stand on the pending list.
 
 <!-- begin: mismatch run -->
