@@ -16,7 +16,7 @@ $(VENV)/.done: requirements.txt
 
 rtl: build/ganrz_cal.vvp
 
-build/ganrz_cal.vvp: rtl/ganrz_cal_cosim.sv rtl/ganrz_cal.sv
+build/ganrz_cal.vvp: rtl/ganrz_cal_cosim.sv rtl/ganrz_cal.sv rtl/ganrz_clock_gate.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 

@@ -27,6 +27,7 @@ module ganrz_cal_tb;
     localparam int DONE_EDGE = TOTAL_STEPS * STEP + LATENCY;
     localparam int TIMEOUT = DONE_EDGE + 100;
     localparam int SETTLED_CLOCKS = 40;
+    localparam int HELD_CLOCKS = 256;
 
     localparam int SEEDS = 8;
     localparam int RANGE_CASE = SEEDS;
@@ -50,7 +51,10 @@ module ganrz_cal_tb;
     localparam int CHECK_SEQUENCE = 15;
     localparam int CHECK_DONE_TIME = 16;
     localparam int CHECK_RESET_CLEAR = 17;
-    localparam int CHECK_CODE = 18;
+    localparam int CHECK_HELD = 18;
+    localparam int CHECK_GATED_CLOCK = 19;
+    localparam int CHECK_CLOCK_GLITCH = 20;
+    localparam int CHECK_CODE = 21;
     localparam int CHECKS = CHECK_CODE + CELLS;
 
     typedef enum {RESET, RESTORE, SAMPLE, PARK, SELECT, SEARCH, UNPARK, DONE} phase_t;
@@ -79,6 +83,23 @@ module ganrz_cal_tb;
     int failures = 0;
     bit flagged [CHECKS];
     string run_label = "power-up";
+
+    // The sequencer's flops run on its gated clock. Every edge of it must be an edge of clk in the
+    // same direction, so a high pulse is never cut short or started late.
+    int gated_edges = 0;
+    real clock_fall = 0.0;
+
+    always @(negedge clk) clock_fall = $realtime;
+
+    always @(posedge dut.gated_clock) begin
+        gated_edges++;
+        if (clk !== 1'b1 || $realtime - clock_fall > PERIOD / 2 + 0.001)
+            report(CHECK_CLOCK_GLITCH, $sformatf("gated clock rose %.3f ns after clk fell, clk = %b", $realtime - clock_fall, clk));
+    end
+
+    always @(negedge dut.gated_clock)
+        if (clk !== 1'b0)
+            report(CHECK_CLOCK_GLITCH, $sformatf("gated clock fell at %.3f ns with clk high", $realtime));
 
     // cell and comparator model, strengths in LSB
     real offset [CELLS];
@@ -353,9 +374,9 @@ module ganrz_cal_tb;
         segments = 0;
     endtask
 
-    task automatic assert_reset();
+    task automatic assert_reset(real delay = 1.3);
         @(posedge clk);
-        #1.3 rst_n = 1'b0;
+        #(delay) rst_n = 1'b0;
         checking = 1;
         recording = 0;
         done_seen = 0;
@@ -375,9 +396,25 @@ module ganrz_cal_tb;
         recording = 1;
     endtask
 
+    // every output held, and no edge of the gated clock, long after done
+    task automatic check_held();
+        logic [CELLS*BITS+CELLS+7:0] outputs = {shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim};
+        int held_edges = gated_edges;
+        for (int clock = 0; clock < HELD_CLOCKS; clock++) begin
+            @(negedge clk);
+            if ({shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim} !== outputs)
+                report(CHECK_HELD, $sformatf("outputs moved %0d clocks after done: shunt %b bypass %b hold_reset %b sample %b hold %b park %b strobe %b done %b select %b trim %h",
+                                             clock + 1, shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim));
+        end
+        if (gated_edges != held_edges)
+            report(CHECK_GATED_CLOCK, $sformatf("%0d edges of the gated clock in the %0d clocks after done",
+                                                gated_edges - held_edges, HELD_CLOCKS));
+    endtask
+
     task automatic finish_run();
         while (done !== 1'b1 && edges < TIMEOUT) @(negedge clk);
         if (done !== 1'b1) report(CHECK_DONE_TIME, $sformatf("done still low %0d clocks after the reset release", edges));
+        check_held();
         repeat (SETTLED_CLOCKS) @(negedge clk);
         check_codes();
         recording = 0;
@@ -399,6 +436,12 @@ module ganrz_cal_tb;
         release_reset();
         finish_run();
 
+        // reset asserted in the low half of the clock, with the gate's latch open
+        start_run({name, ", full run after done"});
+        assert_reset(3.1);
+        release_reset();
+        finish_run();
+
         start_run({name, ", reset in the search"});
         assert_reset();
         release_reset();
@@ -413,7 +456,7 @@ module ganrz_cal_tb;
         // a few clocks with the state unknown, as at power-up
         repeat (4) @(posedge clk);
         for (int index = 0; index <= RANGE_CASE; index++) run_case(index);
-        $display("runs = %0d, calibration = %0d clocks (%.3f us)", 3 * (RANGE_CASE + 1), DONE_EDGE, DONE_EDGE * PERIOD / 1000.0);
+        $display("runs = %0d, calibration = %0d clocks (%.3f us)", 4 * (RANGE_CASE + 1), DONE_EDGE, DONE_EDGE * PERIOD / 1000.0);
         $display("failures = %0d", failures);
         $display("logic bench finished");
         $finish;

@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "ganrz_cal.sv", ROOT / "benches" / "ganrz_cal_tb.sv"]
+SOURCES = [ROOT / "rtl" / "ganrz_clock_gate.sv", ROOT / "rtl" / "ganrz_cal.sv", ROOT / "benches" / "ganrz_cal_tb.sv"]
 END_LINE = "logic bench finished"
 
 

@@ -7,7 +7,7 @@ export DESIGN_NAME = ganrz_cal
 export DESIGN_NICKNAME = ganrz_cal
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_cal.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_clock_gate.sv $(PROJECT_DIR)/rtl/ganrz_cal.sv
 export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

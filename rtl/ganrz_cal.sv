@@ -3,6 +3,8 @@
 // MSB first, on each cell's trim against the reference cell. It then brings the gate back to
 // its DC level and raises done. Every step lasts eight clocks, and the end of a step, its
 // decision and comp are registered a clock early, so the trim takes one mux a bit at the step end.
+// Once done rises the clock of everything but the reset synchroniser is gated off, and every output
+// holds until rst_n is asserted again.
 `timescale 1ns / 1ps
 
 module ganrz_cal #(
@@ -34,6 +36,7 @@ module ganrz_cal #(
     localparam logic [CELLS*BITS-1:0] CELL_MSBS = {CELLS{MID_CODE}};
 
     phase_t phase;
+    logic gated_clock;
     logic [1:0] reset_sync;
     logic [2:0] tick;
     logic [3:0] steps;
@@ -56,15 +59,21 @@ module ganrz_cal #(
             trial_mask[index * BITS +: BITS] = cell_mask[index] ? bit_mask : '0;
     assign next_mask = trial_mask >> 1 & ~CELL_MSBS | trial_mask << (2 * BITS - 1) & CELL_MSBS;
 
-    // reset released synchronously to the clock
+    // reset released synchronously to the free-running clock
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= '0;
         else reset_sync <= {reset_sync[0], 1'b1};
 
+    // clock gate
+    // The gate closes after the edge that registers done, so every output has its final value. An
+    // asserted rst_n clears done asynchronously through the synchroniser, and the gate opens again
+    // at the next low phase of clk.
+    ganrz_clock_gate clock_gate (.clk, .enable(!done), .gated_clk(gated_clock));
+
     // phase sequencing
     // running stops the sequencer at DONE. We keep it as its own flip-flop because phase != DONE,
     // decoded from the one-hot state that synthesis chooses, was the slowest path at the slow corner.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             phase <= RESTORE;
             running <= 1'b1;
@@ -109,7 +118,7 @@ module ganrz_cal #(
 
     // successive search, one-hot cell and bit
     // The search starts from its reset state at cell 0's MSB, so the park step loads nothing.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             decide <= 1'b0;
             weaker <= 1'b0;
@@ -132,7 +141,7 @@ module ganrz_cal #(
     end
 
     // registered controls
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
             shunt <= 1'b1;
             bypass <= 1'b1;
