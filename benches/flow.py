@@ -13,6 +13,7 @@ FLOW_DIR = ROOT / "flow"
 PLATFORM = "sky130hd"
 DESIGN = "ganrz_cal"
 CORES = 2
+FREE_REGISTERS = 2                # the reset synchroniser, on the clock ahead of the gate
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -54,7 +55,8 @@ def time_corner(corner, results, work):
     text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "timing.tcl")],
                work / f"timing_{corner}.log", 600, env=env, cwd=work)
     figures = {}
-    for key in ("setup_ns", "hold_ns", "power_w", "core_area_um2", "antenna_nets"):
+    for key in ("setup_ns", "hold_ns", "power_w", "core_area_um2", "antenna_nets",
+                "clock_gates", "gated_registers", "free_registers"):
         found = re.findall(rf"^timing {key} = (\S+)$", text, re.M)
         if len(found) != 1:
             raise FlowError(f"no {key} in the {corner} timing log")
@@ -74,17 +76,34 @@ read_db $::env(TIMING_DB)
 read_sdc $::env(TIMING_SDC)
 read_spef $::env(TIMING_SPEF)
 set_propagated_clock [all_clocks]
-set_power_activity -global -activity 0 -duty 0.5
-puts "idle power_w = [lindex [sta::design_power [sta::cmd_scene]] 3]"
+
+set_power_activity -input -activity 0 -duty 0.5
+foreach gate [get_cells -hierarchical *] {
+    if {[string match sky130_fd_sc_hd__dlclkp_* [get_property $gate ref_name]]} {
+        set_power_activity -pins [get_pins [get_full_name $gate]/GATE] -activity 0 -duty 0
+    }
+}
+set power [sta::design_power [sta::cmd_scene]]
+
+set running 0
+foreach pin [all_registers -clock_pins] {
+    if {[lindex [get_property $pin activity] 0] > 0} {
+        incr running
+    }
+}
+puts "idle clock_pins_running = $running"
+puts "idle power_w = [lindex $power 3]"
 exit 0
 """
 
 
 def idle_power(results, work):
-    """Power at tt after done: the clock network keeps its clock activity and every other net is held still.
+    """Power estimate at tt after done, with the inputs held and the clock gate's enable low.
 
-    set_power_activity -global applies to every pin outside the clock network, so activity 0 leaves only
-    the clock tree and the flip-flops' clock pins switching. Duty 0.5 stands for data held at either level.
+    A global activity would skip OpenSTA's propagation and give every clock pin the clock's own
+    activity, gated or not, so the activities are propagated from the inputs and the gate's enable.
+    The gated clock then has no activity, and only the gate and the registers ahead of it see the
+    clock. Duty 0.5 stands for inputs held at either level.
     """
     script = work / "idle_power.tcl"
     script.write_text(IDLE_POWER_TCL)
@@ -96,8 +115,12 @@ def idle_power(results, work):
     text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], work / "idle_power.log", 600,
                env=env, cwd=work)
     found = re.findall(r"^idle power_w = (\S+)$", text, re.M)
-    if len(found) != 1:
+    running = re.findall(r"^idle clock_pins_running = (\d+)$", text, re.M)
+    if len(found) != 1 or len(running) != 1:
         raise FlowError("no idle power in idle_power.log")
+    if int(running[0]) != FREE_REGISTERS:
+        raise FlowError(f"the idle estimate left {running[0]} register clock pins switching, "
+                        f"against {FREE_REGISTERS} ahead of the clock gate")
     return float(found[0])
 
 
@@ -121,6 +144,11 @@ def main():
             raise FlowError(f"the flow left no {name}")
 
     corners = {corner: time_corner(corner, results, work) for corner in LIBERTY}
+    gating = corners["slow"]
+    if gating["clock_gates"] != 1 or gating["gated_registers"] == 0 or gating["free_registers"] != FREE_REGISTERS:
+        raise FlowError(f"{gating['clock_gates']:.0f} clock gates, {gating['gated_registers']:.0f} registers "
+                        f"behind them and {gating['free_registers']:.0f} on the clock port, against one gate "
+                        f"and {FREE_REGISTERS} registers on the port")
     slacks = {f"{check}_{corner}_ns": corners[corner][f"{check}_ns"]
               for corner in ("slow", "fast") for check in ("setup", "hold")}
     drc = drc_count(reports / "5_route_drc.rpt")
@@ -133,8 +161,10 @@ def main():
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"violations = {drc + antenna}")
-    print(f"power_mw = {1e3 * corners['typical']['power_w']:.3f}")
-    print(f"power_idle_mw = {1e3 * idle_w:.3f}")
+    print(f"gated_registers = {gating['gated_registers']:.0f}")
+    print(f"free_registers = {gating['free_registers']:.0f}")
+    print(f"power_running_mw = {1e3 * corners['typical']['power_w']:.3f}")
+    print(f"power_idle_estimate_mw = {1e3 * idle_w:.3f}")
     print(f"cell_area_um2 = {corners['typical']['cell_area_um2']:.0f}")
     print(f"core_area_um2 = {corners['typical']['core_area_um2']:.0f}")
     print(f"flow_minutes = {flow_minutes:.1f}")

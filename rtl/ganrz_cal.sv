@@ -49,8 +49,18 @@ module ganrz_cal #(
     logic [BITS-1:0] bit_mask;
     logic [CELLS*BITS-1:0] trial_mask;
     logic [CELLS*BITS-1:0] next_mask;
+    logic [CELLS*BITS-1:0] trim_flipped;
+    logic shunt_n, bypass_n, hold_reset_n;
 
     wire reset_n = reset_sync[1];
+
+    // Outputs that are high in reset are kept inverted, in flip-flops that reset low. The kit's set
+    // flip-flop takes 0.4 ns longer from clock to Q at the slow corner, which the outputs cannot spare
+    // behind the clock gate.
+    assign trim = trim_flipped ^ CELL_MSBS;
+    assign shunt = !shunt_n;
+    assign bypass = !bypass_n;
+    assign hold_reset = !hold_reset_n;
     wire search_ending = phase == SEARCH && tick == 3'd6;
 
     // trial bit, and the next one lower in the same cell or at the MSB of the next cell
@@ -124,7 +134,7 @@ module ganrz_cal #(
             weaker <= 1'b0;
             cell_mask <= CELLS'(1);
             bit_mask <= MID_CODE;
-            trim <= CELL_MSBS;
+            trim_flipped <= '0;
         end else begin
             // comp is captured three clocks after the strobe rises and used a clock later, so the
             // port drives one flip-flop instead of the forty trim bits.
@@ -133,7 +143,7 @@ module ganrz_cal #(
 
             // keep the trial bit while the cell is still weaker, then try the next one
             if (decide) begin
-                trim <= (weaker ? trim : trim & ~trial_mask) | next_mask;
+                trim_flipped <= ((weaker ? trim : trim & ~trial_mask) | next_mask) ^ CELL_MSBS;
                 bit_mask <= {bit_mask[0], bit_mask[BITS-1:1]};
                 if (bit_mask[0]) cell_mask <= cell_mask << 1;
             end
@@ -143,9 +153,9 @@ module ganrz_cal #(
     // registered controls
     always_ff @(posedge gated_clock or negedge reset_n) begin
         if (!reset_n) begin
-            shunt <= 1'b1;
-            bypass <= 1'b1;
-            hold_reset <= 1'b1;
+            shunt_n <= 1'b0;
+            bypass_n <= 1'b0;
+            hold_reset_n <= 1'b0;
             sample <= 1'b0;
             hold <= 1'b0;
             park <= 1'b0;
@@ -153,9 +163,9 @@ module ganrz_cal #(
             select <= '0;
             done <= 1'b0;
         end else begin
-            shunt <= phase != SAMPLE && phase != DONE;
-            bypass <= phase == RESTORE || phase == UNPARK;
-            hold_reset <= phase == RESTORE;
+            shunt_n <= phase == SAMPLE || phase == DONE;
+            bypass_n <= phase != RESTORE && phase != UNPARK;
+            hold_reset_n <= phase != RESTORE;
             sample <= phase == SAMPLE;
             hold <= phase == PARK || phase == SELECT || phase == SEARCH;
             park <= phase == PARK || phase == SELECT || phase == SEARCH || phase == UNPARK;
