@@ -24,7 +24,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
-# Clock tree below the clock gate only. Built from the port as well, the tree put two buffers ahead
-# of the gate and delay buffers on the synchroniser's branch, 0.6 ns more insertion delay on every
-# registered output, which missed the output delay at the slow corner.
+# Clock tree below the clock gate only. A tree from the port as well put two buffers ahead of the
+# gate and delay buffers on the synchroniser's branch, 0.6 ns more insertion delay on every registered
+# output, which then missed its output delay at the slow corner.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gate.gated_clk

@@ -72,7 +72,7 @@ foreach instance [[ord::get_db_block] getInsts] {
     }
 }
 
-# Calibration running: the gate's enable is held high, which the propagated activity would not show
+# running power, with the gate's enable high as in calibration
 foreach gate [get_cells -hierarchical *] {
     if {[string match sky130_fd_sc_hd__dlclkp_* [get_property $gate ref_name]]} {
         set_power_activity -pins [get_pins [get_full_name $gate]/GATE] -activity 0 -duty 1

@@ -53,6 +53,7 @@ module ganrz_cal #(
     logic shunt_n, bypass_n, hold_reset_n;
 
     wire reset_n = reset_sync[1];
+    wire search_ending = phase == SEARCH && tick == 3'd6;
 
     // Outputs that are high in reset are kept inverted, in flip-flops that reset low. The kit's set
     // flip-flop takes 0.4 ns longer from clock to Q at the slow corner, which the outputs cannot spare
@@ -61,7 +62,6 @@ module ganrz_cal #(
     assign shunt = !shunt_n;
     assign bypass = !bypass_n;
     assign hold_reset = !hold_reset_n;
-    wire search_ending = phase == SEARCH && tick == 3'd6;
 
     // trial bit, and the next one lower in the same cell or at the MSB of the next cell
     always_comb
