@@ -7,7 +7,7 @@ export DESIGN_NAME = ganrz_cal
 export DESIGN_NICKNAME = ganrz_cal
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_cal.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_clock_gate.sv $(PROJECT_DIR)/rtl/ganrz_cal.sv
 export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -23,3 +23,8 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
+
+# Clock tree below the clock gate only. A tree from the port as well put two buffers ahead of the
+# gate and delay buffers on the synchroniser's branch, 0.6 ns more insertion delay on every registered
+# output, which then missed its output delay at the slow corner.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gate.gated_clk
