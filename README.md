@@ -42,7 +42,7 @@ schematics. The worst corner is named, and the trim bench runs 8 mismatch sample
 | zout | at least 10 kohm | 109.8 kohm (ss, 85 C) | zout bench, extracted array (both configurations) |
 | image_typ | at least -16 dBm | -12.62 dBm (tt) | system bench, extracted array |
 | image | at least -19 dBm | -14.05 dBm (ff); ss -11.38 dBm | system bench, extracted array |
-| power | at most 10 mW | 7.57 mW (tt); the logic adds 1.73 mW (flow estimate) | system bench, extracted array |
+| power | at most 10 mW | 7.57 mW (tt); the logic adds 0.027 mW once DONE has risen and 1.80 mW while calibrating (flow estimates) | system bench, extracted array; flow bench |
 | mirror_stability | at least 60 deg | 70.9 deg (tt); ss 72.6, ff 71.1 | mirror bench, extracted array as load |
 | DRC, LVS | clean, match | 0 errors (KLayout and Magic), LVS match | ganrz_array configuration, drawn array |
 | sndr | at least 50 dB | 53.88 dB (ff); tt 54.07, ss 54.15; untrimmed down to 51.98 | model bench, 4 samples a corner, parameters from the extracted array |

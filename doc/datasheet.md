@@ -89,7 +89,9 @@ it. Where a row has mismatch samples, each column gives the worst of them.
 | Output impedance of one cell at 437.5 MHz | gate at crest, 85 C | at least 10 | | 109.8 | | kohm | zout bench, extracted |
 | Image power into 50 ohm | 6,2,2,6 pattern after calibration | at least −16 (tt), −19 | −12.62 | −11.38 | −14.05 | dBm | system bench, extracted |
 | Supply power, analog | calibration idle | at most 10 | 7.57 | | | mW | system bench, extracted |
-| Supply power, logic | calibration idle, clock running | | 1.73 | | | mW | flow bench, OpenROAD estimate |
+| Supply power, logic | calibration running, 250 MHz | | 1.80 | | | mW | flow bench, OpenROAD estimate, default activity |
+| Supply power, logic | calibration idle, clock gated | | 0.027 | | | mW | flow bench, OpenROAD estimate with the gated clock's activity at zero |
+| Supply power, analog and logic | calibration idle | | 7.60 | | | mW | sum of the system bench and the flow bench's idle estimate |
 | LO amplitude at G | transmit | 0.36 to 0.44 | 0.394 | 0.393 | 0.374 | V | gatenet bench, schematic |
 | Zero region, half-width | G 0.1 V below V_DC | at least 300 | 402 | 386 | 402 | ps | gatenet bench, schematic |
 | Switch gate edge, 20 to 80 % | rise / fall | at most 100 | 38 / 23 | 50 / 26 | 34 / 22 | ps | drivers bench, schematic |
@@ -157,19 +159,20 @@ timed on the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
 | Figure | Value |
 | --- | --- |
-| Setup slack, slow / fast | 0.117 / 2.014 ns |
-| Hold slack, slow / fast | 0.169 / 0.113 ns |
+| Setup slack, slow / fast | 0.132 / 1.969 ns |
+| Hold slack, slow / fast | 0.303 / 0.125 ns |
 | Routing DRC and antenna violations | 0 |
-| Flip-flops | 90 |
-| Cell area / core area | 4547 / 11467 um² |
-| Power at tt, 250 MHz, default activity / idle | 1.75 / 1.73 mW |
+| Flip-flops | 86, of which 84 behind the clock gate (sky130_fd_sc_hd__dlclkp_1) |
+| Cell area / core area | 4576 / 12162 um² |
+| Power at tt, 250 MHz, calibration running / idle | 1.80 / 0.027 mW (estimates) |
 
 The self-checking testbench (Icarus) runs eight seeds and a range case, each with a full
-calibration, a reset in the middle of the search and the restart after it, and checks every output
-at every clock: 0 failures.
-
-The logic has no clock gate, so its power hardly changes when calibration is idle. With the analog
-power of the system bench the core draws about 9.3 mW (7.57 mW of the system bench and 1.73 mW of the logic) at tt.
+calibration, a second one after a reset at DONE, a reset in the middle of the search and the restart
+after it. It checks every output at every clock, and checks that the outputs hold and the gated clock
+stops after DONE: 0 failures. The clock of everything but the reset synchroniser is gated off once
+DONE rises, so with the analog power of the system bench the core draws 7.60 mW at tt once
+calibration is done (7.57 mW of the system bench and 0.027 mW of the logic, an estimate). The analog
+power during the 2.7 us of calibration is not measured, so no sum is given for it.
 
 ## Layout
 

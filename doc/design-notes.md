@@ -554,11 +554,60 @@ while every bit printed as 0 or 1. The bench tests for unknowns with a reduction
 `1'bx` instead, and two planted RTL slips without a reset (done and trim) showed that it still finds
 X.
 
-**Logic power.** The logic has no clock gate, so it draws 1.73 mW at tt when calibration is idle
-(flow bench, `set_power_activity -global -activity 0`, clock only) and 1.75 mW with default
-activity. Half is the clock tree and half the flip-flops' clock pins. With the 7.56 mW of the system
-bench the core draws about 9.3 mW, against 10 mW. A clock gate on DONE would save most of the
-1.73 mW and was not tried.
+**Clock gate on DONE.** Without a gate the logic drew 1.73 mW at tt with calibration idle, half in the
+clock tree and half in the flip-flops' clock pins. The sequencer's flip-flops now run on a gated
+clock. `rtl/ganrz_clock_gate.sv` is the kit's integrated clock-gating cell (sky130_fd_sc_hd__dlclkp_1)
+in synthesis and a latch, transparent while clk is low, with an AND in Icarus. We instantiate the
+cell because Yosys does not reliably map a latch and an AND onto it. The enable is `!done`, so the
+gate closes after the edge that registers done, when every output already has its DONE value. The
+reset synchroniser stays on the free-running clock. An asserted RST_N clears it, and it clears done
+asynchronously. The gate opens again in the next low half of clk, and the synchroniser takes the next
+release as before, so a full calibration follows. No short pulse can reach a flip-flop. done rises
+just after a rising edge, while clk is high and the latch is closed. A reset that clears done while
+clk is low opens the latch only while the AND is held low by clk.
+
+The logic bench checks this in every case. For 256 clocks after DONE every output must hold and the
+gated clock must make no edge, and every edge of the gated clock must be an edge of clk in the same
+direction. A second full calibration follows a reset asserted at DONE in the low half of the clock,
+with the latch open, and gets the same per-clock, sequence and code checks as the first. A plain AND
+without the latch, an enable tied high and a gate that never reopens each failed it in scratch runs.
+
+**The gate first cost 0.73 ns at the slow corner.** With the stock clock tree synthesis on the whole
+clk net, TritonCTS took the gate for a macro sink. It put two buffers ahead of it and four delay
+buffers on the synchroniser's branch, and the gated flip-flops' clock arrived 1.85 ns after the port
+edge against 0.94 ns before. Every registered output then missed its output delay, worst by
+0.725 ns (flow bench, ss_n40C_1v60). The flow now builds the tree below the gate only
+(`-clk_nets clock_gate.gated_clk`), and the port drives the gate and the synchroniser directly. The
+clock reaches the gated flip-flops 1.2 to 1.3 ns after the port edge. That still left eleven outputs
+up to 0.17 ns short: shunt, bypass, hold_reset and the trim MSBs, which reset high. The kit's set
+flip-flop takes 1.38 ns from clock to Q there, against about 0.9 ns for the reset one, so these
+outputs are now kept inverted in flip-flops that reset low. Outputs are cycle-identical.
+
+The routed logic, flow bench on the final RTL:
+
+| Figure | Value |
+| --- | --- |
+| Setup slack, slow / fast | 0.132 / 1.969 ns |
+| Hold slack, slow / fast | 0.303 / 0.125 ns |
+| Clock-gating check on the gate's enable, setup (slow) / hold (fast) | 1.44 / 0.62 ns |
+| Routing DRC and antenna violations | 0 |
+| Flip-flops behind the gate / on the free clock | 84 / 2 |
+| Cell area / core area | 4576 / 12162 um² |
+
+The worst hold path is the removal check from the synchroniser, whose clock runs ahead of the gate,
+to the gated flip-flops' resets. The repair step pads reset_n for it. The slack moves by up to
+0.07 ns and the running power by 8 % between runs of the same RTL with its declarations in another
+order, because placement follows the netlist's order.
+
+**Logic power.** The flow's power report does not know that the gate is closed. With a global
+activity OpenSTA skips its propagation and gives every clock pin the clock's own activity, so it
+still reads 1.77 mW after DONE. The flow bench therefore holds the inputs and the gate's enable low
+and lets OpenSTA propagate the activities. Its rule for a clock gate then gives the gated clock zero
+activity, and the bench checks that only the synchroniser's two clock pins still switch. The logic
+draws 1.80 mW at tt while calibration runs (default activity, enable high) and 0.027 mW once DONE
+has risen: 20 µW in the synchroniser's two flip-flops and 6 µW in the gate's clock pin (flow bench,
+estimates). The clk input net (about 20 fF) is charged to the clock's driver outside the logic and
+is in neither figure. With the 7.57 mW of the system bench the core draws 7.60 mW in transmit.
 
 ## Model
 
