@@ -338,6 +338,8 @@ def main():
 
     for name in ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "image_model_dbm"):
         print(f"{name} = {figures[name]:.4f}")
+    # samples the modulator clamped, summed over the tone sweep's records, which trimmed and untrimmed share
+    print(f"clipped_samples = {figures['clipped_samples']}")
     print(f"thermal_snr_estimate_db = {figures['thermal_snr_db']:.4f}")
     signed = figures["image_model_dbm"] - image_transistor
     print(f"image_error_signed_db = {signed:.4f}")

@@ -16,8 +16,13 @@ AMPLITUDE = MID_LEVEL * 10 ** (-3 / 20)          # -3 dBFS, in levels
 BAND_CENTRE_HZ = 437.5e6
 BAND_HALF_WIDTH_HZ = 2e6
 JITTER_S = 1e-12
-# in-loop dither, uniform within +-0.3 LSB: the dither sweep gives more SNDR and SFDR there than at +-0.25
-DITHER_LSB = 0.3
+# in-loop dither d = (1 + z^-2)^order r, r uniform within +-DITHER_LSB
+DITHER_KINDS = {"uniform": 0, "notch": 1, "notch2": 2}
+# The dither's own zeros at f_s/4 add to the loop's 1 + z^-2, so its in-band part is shaped at least
+# twice and costs almost no SNDR, while its full-band part still breaks the limit cycles.
+DITHER_KIND = "notch2"
+# most margin on both stretch rows in the dither sweep; it clips a few samples in 10^4, which E shapes
+DITHER_LSB = 0.2
 LOAD_OHM = 50.0
 RECORD_SAMPLES = 2 ** 15
 OFFSETS_HZ = tuple(float(offset) for offset in np.linspace(-1.95e6, 1.95e6, 13))
@@ -180,21 +185,43 @@ def load_parameters(path):
 
 # modulator
 
-def modulate(signal, dither_lsb=DITHER_LSB, seed=1):
-    """Nine-level band-pass error feedback, V = U + (1 + z^-2) E, as levels 0 to 8."""
+def dither(samples, amplitude_lsb=DITHER_LSB, kind=DITHER_KIND, seed=1):
+    """d[n] from r[n], seeded and uniform within +-amplitude: r itself, or r shaped by 1 + z^-2 once or twice."""
+    order = DITHER_KINDS[kind]
     rng = np.random.default_rng(seed)
-    dither = rng.uniform(-dither_lsb, dither_lsb, len(signal))
+    d = rng.uniform(-amplitude_lsb, amplitude_lsb, samples + 2 * order)
+    for _ in range(order):
+        d = d[2:] + d[:-2]
+    return d
+
+
+def quantise(signal, dither_sequence):
+    """Nine-level band-pass error feedback, V = U + (1 + z^-2) E, as levels 0 to 8, and the clipped samples.
+
+    E = D + Q, so the quantiser sees u[n] + d[n] + d[n-2] + q[n-2]. A sample is clipped when the
+    level it wants lies outside 0 to 8; the clamp's extra error stays in E and is shaped with it.
+    """
     levels = np.empty(len(signal), dtype=int)
     last_error, error_before = 0.0, 0.0
+    clipped = 0
 
     # Without dither the loop idle-tones, giving 47.7 dB SNDR at the band centre and a tone
     # at f_s/2 - f_in near -57 dBc at the band edges. The dither is added ahead of the
     # quantiser but inside E, so 1 + z^-2 shapes it out of the band with the rest of E.
-    for n, (u, d) in enumerate(zip(np.asarray(signal, float).tolist(), dither.tolist())):
+    for n, (u, d) in enumerate(zip(np.asarray(signal, float).tolist(), np.asarray(dither_sequence, float).tolist())):
         wanted = u + error_before
-        level = min(max(math.floor(wanted + d + 0.5), 0), CELLS)
+        level = math.floor(wanted + d + 0.5)
+        if not 0 <= level <= CELLS:
+            clipped += 1
+            level = min(max(level, 0), CELLS)
         error_before, last_error = last_error, level - wanted
         levels[n] = level
+    return levels, clipped
+
+
+def modulate(signal, dither_lsb=DITHER_LSB, seed=1, kind=DITHER_KIND):
+    """The modulator's levels for a signal, with its own seeded dither."""
+    levels, _ = quantise(signal, dither(len(signal), dither_lsb, kind, seed))
     return levels
 
 
@@ -344,37 +371,55 @@ def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz
     return frequency, add_thermal_noise(parameters, frequency, current, record, noise_rng)
 
 
+def tone_record(parameters, offset_hz, phase_deg, stream, dither_lsb=DITHER_LSB, kind=DITHER_KIND,
+                samples=RECORD_SAMPLES):
+    """One case of the tone sweep: the modulator's levels, its clipped samples and the image tone's frequency."""
+    cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
+    levels, clipped = quantise(tone_signal(samples, cycles, phase_deg), dither(samples, dither_lsb, kind, stream))
+    return levels, clipped, parameters.lo_hz - cycles * parameters.sample_hz / samples
+
+
+def sweep_cases(offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG):
+    """(index, offset_hz, phase_deg) of every case; the index seeds the case's dither, jitter and noise."""
+    return [(index, offset_hz, phase_deg)
+            for index, (offset_hz, phase_deg) in enumerate(itertools.product(offsets_hz, phases_deg))]
+
+
 def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES,
-          offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG):
-    """Worst SNDR and SFDR cases over the tone sweep, one (sndr, sfdr) pair for each set of charges.
+          offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG, kind=DITHER_KIND):
+    """Worst SNDR and SFDR cases over the tone sweep, one (sndr, sfdr) pair for each set of charges,
+    and the modulator's clipped samples summed over the sweep's records.
 
     A case is (figure, offset_hz, phase_deg); the input tone sits at f_s/4 + offset and its image
     at f_LO - f_s/4 - offset. Every charge set sees the same modulator, jitter and noise draws.
     """
     found = [([], []) for _ in charge_sets]
-    for index, (offset_hz, phase_deg) in enumerate(itertools.product(offsets_hz, phases_deg)):
-        cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
-        levels = modulate(tone_signal(samples, cycles, phase_deg), dither_lsb, seed=[seed, index])
-        tone_hz = parameters.lo_hz - cycles * parameters.sample_hz / samples
+    clipped = 0
+    for index, offset_hz, phase_deg in sweep_cases(offsets_hz, phases_deg):
+        levels, case_clipped, tone_hz = tone_record(parameters, offset_hz, phase_deg, [seed, index], dither_lsb,
+                                                    kind, samples)
+        clipped += case_clipped
         for charges, (sndr, sfdr) in zip(charge_sets, found):
             frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s)
             figure = band_figures(frequency, load_power(parameters, frequency, current), tone_hz)
             sndr.append((figure[0], offset_hz, phase_deg))
             sfdr.append((figure[1], offset_hz, phase_deg))
-    return [(worst(sndr), worst(sfdr)) for sndr, sfdr in found]
+    return [(worst(sndr), worst(sfdr)) for sndr, sfdr in found], clipped
 
 
 def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_LSB, seed=1, span_hz=10e6,
-                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
+                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND, charges=None):
     """Spectrum of i(OUTP) - i(OUTN) around 437.5 MHz for one tone, as (frequency in Hz, level in dBc).
 
+    A case of the sweep gets the sweep's own draws, so its spectrum is the one that gave the figure.
     The balun is left out because the parameter file gives its transfer only near the band.
     """
-    cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
-    levels = modulate(tone_signal(samples, cycles, phase_deg), dither_lsb, seed=[seed, 0])
-    tone_hz = parameters.lo_hz - cycles * parameters.sample_hz / samples
-    charges = parameters.charge_trimmed if trimmed else parameters.charge_untrimmed
-    frequency, current = tone_current(parameters, levels, charges, (seed, 0), jitter_s, span_hz)
+    index = next((index for index, offset, phase in sweep_cases()
+                  if math.isclose(offset, offset_hz, abs_tol=1.0) and phase == phase_deg), 0)
+    levels, _, tone_hz = tone_record(parameters, offset_hz, phase_deg, [seed, index], dither_lsb, kind, samples)
+    if charges is None:
+        charges = parameters.charge_trimmed if trimmed else parameters.charge_untrimmed
+    frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s, span_hz)
     power = np.abs(current) ** 2
     tone = np.argmin(np.abs(frequency - tone_hz))
     return frequency, 10 * np.log10(np.maximum(power / power[tone], 1e-30))
@@ -407,11 +452,14 @@ def thermal_snr_db(parameters):
     return 10 * math.log10(signal / (thermal_psd(parameters) * 2 * BAND_HALF_WIDTH_HZ))
 
 
-def figures(parameters, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES):
-    """Every model figure: worst-case SNDR and SFDR trimmed and untrimmed, image level and thermal estimate."""
-    (trimmed_sndr, trimmed_sfdr), (untrimmed_sndr, untrimmed_sfdr) = sweep(
-        parameters, [parameters.charge_trimmed, parameters.charge_untrimmed], dither_lsb, seed, jitter_s, samples)
-    result = {"image_model_dbm": image_dbm(parameters), "thermal_snr_db": thermal_snr_db(parameters)}
+def figures(parameters, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND):
+    """Every model figure: worst-case SNDR and SFDR trimmed and untrimmed, the modulator's clipped samples
+    over the sweep (one set of records serves both), image level and thermal estimate."""
+    ((trimmed_sndr, trimmed_sfdr), (untrimmed_sndr, untrimmed_sfdr)), clipped = sweep(
+        parameters, [parameters.charge_trimmed, parameters.charge_untrimmed], dither_lsb, seed, jitter_s, samples,
+        kind=kind)
+    result = {"image_model_dbm": image_dbm(parameters), "thermal_snr_db": thermal_snr_db(parameters),
+              "clipped_samples": clipped}
     for name, (figure, offset_hz, phase_deg) in (("sndr", trimmed_sndr), ("sfdr", trimmed_sfdr),
                                                  ("sndr_untrimmed", untrimmed_sndr),
                                                  ("sfdr_untrimmed", untrimmed_sfdr)):
@@ -421,7 +469,8 @@ def figures(parameters, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, sample
     return result
 
 
-FIGURE_ORDER = ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "image_model_dbm", "thermal_snr_db",
+FIGURE_ORDER = ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "clipped_samples", "image_model_dbm",
+                "thermal_snr_db",
                 "sndr_offset_hz", "sndr_phase_deg", "sfdr_offset_hz", "sfdr_phase_deg",
                 "sndr_untrimmed_offset_hz", "sndr_untrimmed_phase_deg",
                 "sfdr_untrimmed_offset_hz", "sfdr_untrimmed_phase_deg")

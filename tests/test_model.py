@@ -70,10 +70,10 @@ class ModulatorTest(unittest.TestCase):
 
     def test_undithered_centre_tone_idles(self):
         parameters = model.ideal_parameters()
-        (sndr, _), = model.sweep(parameters, [parameters.charge_trimmed], dither_lsb=0, jitter_s=0,
-                                 offsets_hz=[0.0], phases_deg=[45.0])
-        (dithered, _), = model.sweep(parameters, [parameters.charge_trimmed], dither_lsb=0.25, jitter_s=0,
+        [(sndr, _)], _ = model.sweep(parameters, [parameters.charge_trimmed], dither_lsb=0, jitter_s=0,
                                      offsets_hz=[0.0], phases_deg=[45.0])
+        [(dithered, _)], _ = model.sweep(parameters, [parameters.charge_trimmed], dither_lsb=0.25, jitter_s=0,
+                                         offsets_hz=[0.0], phases_deg=[45.0])
         self.assertLess(sndr[0], 50)
         self.assertGreater(dithered[0], sndr[0] + 4)
 
