@@ -78,6 +78,51 @@ class ModulatorTest(unittest.TestCase):
         self.assertGreater(dithered[0], sndr[0] + 4)
 
 
+class DitherTest(unittest.TestCase):
+    def notch_depth_db(self, kind):
+        """In-band density of the dither alone within 2 MHz of f_s/4, against its mean density."""
+        samples = 2 ** 16
+        sequence = model.dither(samples, 0.2, kind, seed=7)
+        # a Hann window, so that leakage from the strong bins outside cannot fill the notch
+        power = np.abs(np.fft.rfft(sequence * np.hanning(samples))) ** 2
+        frequency = np.arange(len(power)) * SAMPLE_HZ / samples
+        inside = np.abs(frequency - SAMPLE_HZ / 4) <= 2e6
+        return 10 * math.log10(power[inside].mean() / power.mean())
+
+    def expected_depth_db(self, order):
+        # |1 + z^-2|^(2 order) = (4 sin^2 u)^order with u = 2 pi df / f_s, against its mean C(2 order, order)
+        u = np.linspace(-1, 1, 20001) * 2 * math.pi * 2e6 / SAMPLE_HZ
+        return 10 * math.log10(np.mean((4 * np.sin(u) ** 2) ** order) / math.comb(2 * order, order))
+
+    def test_notch_of_the_dither_alone(self):
+        for kind, order in model.DITHER_KINDS.items():
+            with self.subTest(kind=kind):
+                self.assertAlmostEqual(self.notch_depth_db(kind), self.expected_depth_db(order), delta=1.0)
+        self.assertAlmostEqual(self.expected_depth_db(1), -27.7, delta=0.1)
+        self.assertAlmostEqual(self.expected_depth_db(2), -54.7, delta=0.1)
+        self.assertGreaterEqual(model.DITHER_KINDS[model.DITHER_KIND], 1)
+
+    def test_worst_sndr_near_the_quantiser_ceiling(self):
+        # Nine levels, white LSB^2/12 through |1 + z^-2|^2 over 4 MHz, -3 dBFS: 56.5 dB. Plain dither of
+        # +-0.3 LSB falls about 2 dB below it, the shaped dither stays within 1.5 dB.
+        x = 2 * math.pi * 2e6 / SAMPLE_HZ
+        passed = 4 * (x - math.sin(2 * x) / 2) / math.pi
+        ceiling = 10 * math.log10((model.AMPLITUDE ** 2 / 2) / (passed / 12))
+        self.assertAlmostEqual(ceiling, 56.5, delta=0.05)
+        parameters = model.ideal_parameters()
+        [(sndr, _)], _ = model.sweep(parameters, [parameters.charge_trimmed], jitter_s=0)
+        self.assertLess(abs(sndr[0] - ceiling), 1.5)
+
+    def test_clip_count(self):
+        # -6 dBFS leaves 4.5 - 2 - 0.5 = 2 LSB for the dither sum, which peaks at 8 x 0.2 LSB
+        samples = 2 ** 15
+        dither = model.dither(samples)
+        inside = model.tone_signal(samples, samples // 4 + 101, 0.0, amplitude=model.MID_LEVEL / 2)
+        full_scale = model.tone_signal(samples, samples // 4 + 101, 0.0, amplitude=model.MID_LEVEL)
+        self.assertEqual(model.quantise(inside, dither)[1], 0)
+        self.assertGreater(model.quantise(full_scale, dither)[1], 0)
+
+
 class CellTest(unittest.TestCase):
     def test_thermometer(self):
         on = model.thermometer([0, 3, 8])
