@@ -56,9 +56,10 @@ mismatch: layout
 	done
 	python3 benches/mismatch.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS))
 
-# the model's SNDR and SFDR against the modulator's dither, ideal cells; not run by CI
+# the model's SNDR and SFDR against the kind and amplitude of the modulator's dither, ideal cells; not run by CI
+DITHER_JOBS ?= 4
 dither: setup
-	python3 -m ganrz.dither --out build/dither
+	python3 -m ganrz.dither --out build/dither --jobs $(DITHER_JOBS)
 	cp build/dither/dither.png doc/dither.png
 
 # every planted fault, the model's included, which reruns twelve model bench samples; not run by CI

@@ -21,10 +21,13 @@ DITHER_KINDS = {"uniform": 0, "notch": 1, "notch2": 2}
 # The dither's own zeros at f_s/4 add to the loop's 1 + z^-2, so its in-band part is shaped at least
 # twice and costs almost no SNDR, while its full-band part still breaks the limit cycles.
 DITHER_KIND = "notch2"
-# most margin on both stretch rows in the dither sweep; it clips a few samples in 10^4, which E shapes
+# most margin on both stretch rows in the dither sweep; it clips about one sample in 12 000 at -3 dBFS,
+# and E carries that error to the shaping like the rest
 DITHER_LSB = 0.2
 LOAD_OHM = 50.0
-RECORD_SAMPLES = 2 ** 15
+# long enough that the largest noise bin of a record stays clear of the SFDR rows; at 2^15 it set the
+# worst SFDR of trimmed samples, which then moved by more than 1 dB with the record's length
+RECORD_SAMPLES = 2 ** 17
 OFFSETS_HZ = tuple(float(offset) for offset in np.linspace(-1.95e6, 1.95e6, 13))
 PHASES_DEG = (0.0, 45.0)
 IMAGE_PATTERN = (6, 2, 2, 6)
