@@ -25,9 +25,10 @@ DITHER_KIND = "notch2"
 # and E carries that error to the shaping like the rest
 DITHER_LSB = 0.2
 LOAD_OHM = 50.0
-# long enough that the largest noise bin of a record stays clear of the SFDR rows; at 2^15 it set the
-# worst SFDR of trimmed samples, which then moved by more than 1 dB with the record's length
-RECORD_SAMPLES = 2 ** 17
+# Long enough that a spur is read at its own level. Shorter records add the modulator's wandering lines
+# and their largest noise bin to it: a trimmed cell's third harmonic read -66.2 to -66.5 dBc at 2^15 to 2^17
+# samples and -68.0 to -68.5 dBc at 2^18 to 2^20.
+RECORD_SAMPLES = 2 ** 18
 OFFSETS_HZ = tuple(float(offset) for offset in np.linspace(-1.95e6, 1.95e6, 13))
 PHASES_DEG = (0.0, 45.0)
 IMAGE_PATTERN = (6, 2, 2, 6)
