@@ -28,6 +28,12 @@ SNDR_LIMIT_DB = 50.0
 SFDR_LIMIT_DB = 58.0
 SNDR_STRETCH_DB = 55.0
 SFDR_STRETCH_DB = 66.0
+
+# What counts as equal when picking a setting: the worst figures' spread between seeds, and the clip rate
+# at -3 dBFS below which clips are taken as rare
+SNDR_SPREAD_DB = 0.1
+SFDR_SPREAD_DB = 1.0
+RARE_CLIP_RATE = 1e-4
 KIND_LABELS = {"uniform": "uniform r", "notch": "r[n] + r[n-2]", "notch2": "(1 + z^-2)^2 r"}
 KIND_COLOURS = {"uniform": "tab:gray", "notch": "tab:blue", "notch2": "tab:green"}
 COLUMNS = ("kind", "dither_lsb", "jitter_ps", "seed", "sndr_db", "sndr_offset_hz", "sndr_phase_deg",
@@ -70,6 +76,19 @@ def summary(rows):
         clipped = max(row[10] for row in group)
         table.append((kind, amplitude, sndr, sfdr, clipped, min(sndr - SNDR_STRETCH_DB, sfdr - SFDR_STRETCH_DB)))
     return table
+
+
+def pick(table, records):
+    """The setting with the most margin on both stretch rows, among those whose clips are rare.
+
+    Near the best, the smaller margin is the SNDR one, and those margins agree within the seeds'
+    spread, so the SFDR margin decides next, and between equals the fewer clips.
+    """
+    rare = [row for row in table if row[4] <= RARE_CLIP_RATE * records]
+    best = max(row[5] for row in rare)
+    level = [row for row in rare if row[5] >= best - SNDR_SPREAD_DB]
+    highest = max(row[3] for row in level)
+    return min((row for row in level if row[3] >= highest - SFDR_SPREAD_DB), key=lambda row: row[4])
 
 
 def by_jitter(rows, jitter_ps):
@@ -146,7 +165,7 @@ def main(arguments=None):
 
     rows = run(parameters, samples=options.samples, jobs=options.jobs)
     table = summary(rows)
-    chosen = max(table, key=lambda row: row[5])
+    chosen = pick(table, options.samples * len(model.sweep_cases()))
 
     options.out.mkdir(parents=True, exist_ok=True)
     write_csv(rows, options.out / "dither.csv")
@@ -159,8 +178,8 @@ def main(arguments=None):
             print(f"{kind:>8} {amplitude:>8.3g} {jitter_ps:>4.0f}ps {sndr:>8.2f} {sfdr:>8.2f} {clipped:>8d}")
     print(f"modulator ceiling {quantiser_ceiling_db():.2f} dB")
     kind, amplitude, sndr, sfdr, clipped, margin = chosen
-    print(f"most margin on both stretch rows: {kind} at {amplitude:g} LSB, {sndr:.2f} dB and {sfdr:.2f} dBc, "
-          f"{clipped} clipped samples at most, {margin:.2f} dB above the nearer row")
+    print(f"picked: {kind} at {amplitude:g} LSB, {sndr:.2f} dB and {sfdr:.2f} dBc, {margin:.2f} dB above the "
+          f"nearer stretch row, {clipped} clipped samples at most in {options.samples * len(model.sweep_cases())}")
     return 0
 
 

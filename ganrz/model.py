@@ -20,10 +20,10 @@ JITTER_S = 1e-12
 DITHER_KINDS = {"uniform": 0, "notch": 1, "notch2": 2}
 # The dither's own zeros at f_s/4 add to the loop's 1 + z^-2, so its in-band part is shaped at least
 # twice and costs almost no SNDR, while its full-band part still breaks the limit cycles.
-DITHER_KIND = "notch2"
-# most margin on both stretch rows in the dither sweep; it clips about one sample in 12 000 at -3 dBFS,
-# and E carries that error to the shaping like the rest
-DITHER_LSB = 0.2
+DITHER_KIND = "notch"
+# The dither sweep's pick: margin on both stretch rows with rare clips, about one sample in 50 000 at
+# -3 dBFS, whose error E carries to the shaping like the rest.
+DITHER_LSB = 0.35
 LOAD_OHM = 50.0
 # Long enough that a spur is read at its own level. Shorter records add the modulator's wandering lines
 # and their largest noise bin to it: a trimmed cell's third harmonic read -66.2 to -66.5 dBc at 2^15 to 2^17

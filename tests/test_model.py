@@ -114,8 +114,10 @@ class DitherTest(unittest.TestCase):
         self.assertLess(abs(sndr[0] - ceiling), 1.5)
 
     def test_clip_count(self):
-        # -6 dBFS leaves 4.5 - 2 - 0.5 = 2 LSB for the dither sum, which peaks at 8 x 0.2 LSB
+        # -6 dBFS leaves 4.5 - 2 - 0.5 = 2 LSB for d[n] + d[n-2], which peaks below 2^(order + 1) a
         samples = 2 ** 15
+        peak = 2 ** (model.DITHER_KINDS[model.DITHER_KIND] + 1) * model.DITHER_LSB
+        self.assertLess(peak, 2)
         dither = model.dither(samples)
         inside = model.tone_signal(samples, samples // 4 + 101, 0.0, amplitude=model.MID_LEVEL / 2)
         full_scale = model.tone_signal(samples, samples // 4 + 101, 0.0, amplitude=model.MID_LEVEL)
