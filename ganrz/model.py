@@ -25,9 +25,8 @@ DITHER_KIND = "notch"
 # -3 dBFS, whose error E carries to the shaping like the rest.
 DITHER_LSB = 0.35
 LOAD_OHM = 50.0
-# Long enough that a spur is read at its own level. Shorter records add the modulator's wandering lines
-# and their largest noise bin to it: a trimmed cell's third harmonic read -66.2 to -66.5 dBc at 2^15 to 2^17
-# samples and -68.0 to -68.5 dBc at 2^18 to 2^20.
+# Long enough that a cell's harmonic reads its own level. Shorter records add modulator lines to its bin,
+# by about 2 dB at 2^15; with either shaped dither the level holds within 0.4 dB from 2^18 to 2^20.
 RECORD_SAMPLES = 2 ** 18
 OFFSETS_HZ = tuple(float(offset) for offset in np.linspace(-1.95e6, 1.95e6, 13))
 PHASES_DEG = (0.0, 45.0)
