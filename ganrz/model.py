@@ -411,7 +411,7 @@ def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTE
 
 
 def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_LSB, seed=1, span_hz=10e6,
-                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND, charges=None):
+                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND):
     """Spectrum of i(OUTP) - i(OUTN) around 437.5 MHz for one tone, as (frequency in Hz, level in dBc).
 
     A case of the sweep gets the sweep's own draws, so its spectrum is the one that gave the figure.
@@ -420,8 +420,7 @@ def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_
     index = next((index for index, offset, phase in sweep_cases()
                   if math.isclose(offset, offset_hz, abs_tol=1.0) and phase == phase_deg), 0)
     levels, _, tone_hz = tone_record(parameters, offset_hz, phase_deg, [seed, index], dither_lsb, kind, samples)
-    if charges is None:
-        charges = parameters.charge_trimmed if trimmed else parameters.charge_untrimmed
+    charges = parameters.charge_trimmed if trimmed else parameters.charge_untrimmed
     frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s, span_hz)
     power = np.abs(current) ** 2
     tone = np.argmin(np.abs(frequency - tone_hz))
