@@ -612,28 +612,55 @@ is in neither figure. With the 7.57 mW of the system bench the core draws 7.60 m
 ## Model
 
 The model follows the equations in its code: V = U + (1 + z^-2) E with a nine-level quantiser and
-uniform in-loop dither, thermometer data, each LO period's differential charge as the sum of
-(2 d_k - 1) Q_k, the data edges' charge from the edge curve at the start of each sample, 1 ps rms of
-jitter on every LO period and on every sample's clock edge, and thermal noise from one cell's `.noise`
-density at the crest scaled by its duty (an estimate). SNDR and SFDR are the worst over 13 tone
-offsets from -1.95 to +1.95 MHz (0 included) and two phases, 2^15 samples a record.
+in-loop dither with its own zero at f_s/4, thermometer data, each LO period's differential charge as
+the sum of (2 d_k - 1) Q_k, the data edges' charge from the edge curve at the start of each sample,
+1 ps rms of jitter on every LO period and on every sample's clock edge, and thermal noise from one
+cell's `.noise` density at the crest scaled by its duty (an estimate). SNDR and SFDR are the worst
+over 13 tone offsets from -1.95 to +1.95 MHz (0 included) and two phases, 2^18 samples a record.
 
-**Dither.** The plan asked for plus or minus 1/4 LSB. With ideal equal cells and 1 ps of jitter,
-seeds 1 to 5 gave 54.07 to 54.41 dB and 61.43 to 62.26 dBc at 0.25 LSB, and 54.14 to 54.48 dB and
-63.74 to 64.40 dBc at 0.3 LSB, so the model uses 0.3 LSB. At 0.35 and 0.4 LSB the SFDR passes 66 dBc
-in some seeds but the SNDR falls, and no setting reaches the 55 dB stretch row. The sweep without
-jitter is in the datasheet (`make dither`). Without dither a tone at the band centre gives 47.72 dB,
-as the plan expected.
+**Dither.** The modulator's own error sets the ceiling. Nine levels leave white error of LSB²/12,
+and 1 + z^-2 passes 1.08·10^-4 of it into ±2 MHz, so a −3 dBFS tone reaches at most 56.5 dB. Plain
+uniform dither adds its power to E. At ±0.3 LSB it left the worst SNDR at 54.2 dB (ideal cells, 1 ps
+of jitter, seeds 1 to 3, 2^18 samples), and limit cycles still held the SFDR to 63.5 dBc. The
+model's dither therefore has a zero of its own at f_s/4, d[n] = r[n] + r[n−2] with r seeded and
+uniform within ±0.35 LSB. Inside the loop its in-band part is shaped twice and costs almost nothing,
+while its full-band part breaks the limit cycles. The same sweep gives 55.96 dB and 73.9 dBc.
+(1 + z^-2)²·r at 0.2 LSB gives the same (55.95 dB, 73.5 dBc) with four times the clips. `make
+dither` sweeps plain, r[n] + r[n−2] and (1 + z^-2)²·r over their amplitudes, with and without
+jitter, and draws `doc/dither.png`.
 
-**The worst SFDR depends on the record length**, because the worst line is a wandering limit cycle a
-few bins wide. Over one sweep (seed 1, dithered) it was 64.4 dBc at 2^14 samples, 62.6 at 2^15, 63.4
-at 2^16 and 65.7 at 2^17, while the worst SNDR stayed within 54.0 to 54.6 dB. The model keeps 2^15.
-In the same way a small change of the edge curve (the edge run's step cap from 10 to 20 ps) moved
-one sample's SFDR from 61.38 to 64.07 dBc, so the SFDR figure carries about 3 dB of such scatter.
+**Clipping.** The quantiser sees u + d[n] + d[n−2] + q[n−2], because E carries the dither. For
+r[n] + r[n−2] the dither sum peaks at 4a, so the nine levels hold every sample only up to a = 0.29
+(design review, finding 21). The modulator counts the samples whose wanted level falls outside 0 to
+8 before the clamp, and the model bench prints that count as `clipped_samples`, summed over the 26
+records of the tone sweep (trimmed and untrimmed share them). We allow rare clips. A clip only adds
+to E, which the loop shapes like the rest, and the sweep shows what they buy. At 0.29 LSB, without a
+clip, the worst SFDR is 67.8 dBc, only 1.8 dB above the stretch row before any cell mismatch. At
+0.35 LSB it is 73.9 dBc, with 139 clipped samples in 6.8 million (about one in 50 000), and the
+worst SNDR is the same within 0.02 dB. The sweep picks among settings that clip less than one sample
+in 10 000. The worst SNDR of every shaped setting near the top agrees within 0.1 dB, which is the
+spread between seeds, so the SFDR decides, and among SFDR figures within 1 dB, the fewer clips. Note
+that clipping rises quickly above −3 dBFS, to one sample in 900 at −2 dBFS and 1 % at −1 dBFS.
 
-**Mismatch.** One random draw of the eight charges, otherwise ideal: 0.5 % rms gave 54.50 dB and
-61.76 dBc, 1 % rms 51.79 dB and 54.82 dBc, so a spread near 1 % rms would miss the SFDR row. That is
-why the untrimmed figures sit near the limit.
+**Record length.** The worst SFDR of a trimmed sample is set by the cells' third harmonic, which
+lands in band at f_s/4 − 3δ for a tone at f_s/4 + δ. In short records the modulator adds a line of
+its own to that bin. At ff sample 2 the harmonic read −64.0 to −64.5 dBc at 2^15 and 2^16 samples
+and −65.8 to −66.0 dBc from 2^17 to 2^20, while the same bin with equal cells fell from −77 dBc to
+below −91 dBc. With (1 + z^-2)²·r dither it settled only from 2^18 (at ss sample 4, −66.2 to −66.5
+dBc up to 2^17 and −68.0 to −68.5 dBc beyond). The model therefore runs 2^18 samples a record, about
+23 s a sample in the model bench. Figures above about 71 dBc are still the modulator's lines and the
+record's largest noise bin, and they move by 1 to 2.6 dB with the record, but they lie 5 dB or more
+above the stretch row.
+
+**What limits the SFDR.** With the dither fixed, the trimmed cells' third harmonic sets the worst
+SFDR of every sample below about 71 dBc. In the model bench runs on the extracted array (four
+samples at each corner), ff sample 2 gave 65.96 dBc, its third harmonic, while the same bin with
+equal cells lies at −97 dBc. ss sample 4 gave 67.94 dBc, also from its third harmonic. The worst
+SNDR of the twelve samples was 55.61 dB (ff sample 2).
+
+**Mismatch.** One random draw of the eight charges, otherwise ideal, with the earlier plain ±0.3 LSB
+dither and 2^15 samples: 0.5 % rms gave 54.50 dB and 61.76 dBc, 1 % rms 51.79 dB and 54.82 dBc, so a
+spread near 1 % rms would miss the SFDR row. That is why the untrimmed figures sit near the limit.
 
 ## Model bench
 
