@@ -203,3 +203,77 @@ were found by reading the first circuit's netlists, benches and CI run.
        codes and figures) and took 13.5 to 15 min a corner in CI, inside its budget. The 30-minute
        aim is still missed: CI took 48 min.
      - Run times and CI time in the design notes (Run time on the extracted array); pending list.
+
+Review of the headroom and run-time changes
+-------------------------------------------
+
+Findings 21 to 27 come from the review of the modulator dither, the calibration logic's power and
+the run-time budgets, after the first complete sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - The fed-back error carries the dither, so the quantiser sees u + d[n] + d[n-2] + q[n-2].
+       For d = r[n] + r[n-2] the nine levels hold every sample only up to a = 0.29, and the SFDR
+       first quoted for shaped dither needed a = 0.35 to 0.4, where samples clip.
+     - serious
+     - The modulator counts the samples whose wanted level falls outside 0 to 8. Rare clips are
+       allowed where the sweep shows their gain: r[n] + r[n-2] at 0.35 LSB clips about one sample
+       in 50,000 at -3 dBFS and gives 73.9 dBc against 67.8 dBc without a clip (ideal cells).
+     - ``model`` bench prints clipped_samples in every sample; model test of the clip counter (zero
+       at -6 dBFS, not zero at 0 dBFS); ``make dither`` shows the count for every setting.
+   * - 22
+     - G's mean moves a few millivolts when the LO starts and settles with R_B·(C_C + C_G), whatever
+       the start. A bypass released while the LO runs leaves up to tens of millivolts on G, so
+       dropping the model bench's settled image run and charge scale would add about 0.2 dB to
+       image_match.
+     - serious
+     - The model bench keeps its settled image run and its charge scale. The datasheet says what
+       image_match compares.
+     - ``model`` bench, row image_match at every corner and sample; datasheet, Spectral
+       performance.
+   * - 23
+     - At the first budgets the spec check and the model fault came to about 197 minutes of CPU,
+       and the fault phase alone kept CI from its 30 minutes on eight cores.
+     - serious
+     - Budgets a bench that add up to at most 190 minutes of CPU with every planted fault.
+     - Not met yet: CI's wall time and CPU stand on the pending list (ci-time, model-run-time,
+       fault-model-ci), with the run times of the last CI run in the design notes.
+   * - 24
+     - The SNDR budget's terms added up to 54.6 dB, not the 55 dB stretch row.
+     - minor
+     - Quantisation with shaped dither at least 55.9 dB, everything else together at least 65 dB.
+     - ``model`` bench, row sndr_stretch; model test that the ideal modulator's worst SNDR lies
+       within 1.5 dB of the 56.5 dB ceiling.
+   * - 25
+     - A -66 dBc mismatch line in the bin of a -69 dBc modulator line gives -61.4 dBc.
+     - minor
+     - Trimmed mismatch harmonics below -72 dBc. Not met on the thermometer path: the trimmed
+       cells' third harmonic reaches -66 dBc at the worst mismatch sample (design notes, Model).
+     - ``model`` bench, rows sfdr and sfdr_stretch with the untrimmed figures beside them; the
+       limiting line of each sample below 66 dBc in the design notes.
+   * - 26
+     - Idle logic power. The flow's power report gives a gated clock its full activity, so it
+       would still read about 1.7 mW idle (1.77 mW on the gated netlist with a global activity),
+       and the logic draws no current in ngspice, so the transistor power row cannot hold it.
+     - minor
+     - The sequencer's clock is gated off on DONE by the kit's clock-gating cell. The flow bench
+       holds the gate's enable low and propagates activities, so the gated clock has none, and
+       prints the idle power as an estimate beside the running power. The power row covers the
+       transistor circuits and the logic is quoted beside it.
+     - ``flow`` bench, power_idle_estimate_mw and power_running_mw (it fails unless only the reset
+       synchroniser's clock pins switch); ``logic`` bench, outputs held and gated clock stopped
+       after DONE; datasheet power table.
+   * - 27
+     - Three R_B·C_C time constants are only about two of G's real time constant
+       R_B·(C_C + C_G).
+     - minor
+     - The criterion is G's mean within 1 mV of VR, about three real time constants.
+     - ``model`` bench prints G's mean against VR and gives no image error beyond 1 mV.
