@@ -77,7 +77,8 @@ Every figure below comes from the CI run of 2026-12-20 that first held the whole
 on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`).
 The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, resistors and capacitors high) and ff (1.9 V,
 85 C, low). The unit array is extracted from its layout (capacitance only) in every bench that holds
-it. The drivers, gate network and comparator are schematics. The tt column is the typical figure and the ss and ff columns bound
+it. The drivers, gate network and comparator are schematics. The tt column is the typical figure and
+the ss and ff columns bound
 it. Where a row has mismatch samples, each column gives the worst of them.
 
 | Parameter | Condition | Limit | tt | ss | ff | Unit | Source |
@@ -109,24 +110,35 @@ model bench makes at the same corner and mismatch sample: each cell's charge per
 DC search and at code 16, one cell's pulse shape, the charge that a data edge moves against its
 position about the zero point, a `.noise` of one cell at the crest, and the balun's transfer with the
 array as load. The input is a −3 dBFS tone from a nine-level band-pass modulator (NTF 1 + z^-2,
-uniform in-loop dither of ±0.3 LSB), with 1 ps rms of jitter on every LO period and every data edge.
-Each figure is the worst over 13 tone offsets across the band and two starting phases.
+in-loop dither r[n] + r[n−2] with r uniform within ±0.35 LSB), with 1 ps rms of jitter on every LO
+period and every data edge. Each figure is the worst over 13 tone offsets across the band and two
+starting phases, in records of 2^18 samples.
 
-| Corner | SNDR, trimmed | SNDR, untrimmed | SFDR, trimmed | SFDR, untrimmed | Image, transistors | Image, model | Image error |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 54.07 to 54.38 dB | 52.24 to 54.08 dB | 61.78 to 64.07 dBc | 55.14 to 61.35 dBc | −12.64 to −12.58 dBm | −12.53 to −12.46 dBm | 0.098 to 0.120 dB |
-| ss | 54.15 to 54.58 dB | 51.98 to 53.99 dB | 60.22 to 64.24 dBc | 54.66 to 61.07 dBc | −11.18 to −11.14 dBm | −11.09 to −11.05 dBm | 0.084 to 0.104 dB |
-| ff | 53.88 to 54.35 dB | 52.30 to 54.12 dB | 59.27 to 63.54 dBc | 55.26 to 61.44 dBc | −14.09 to −14.03 dBm | −13.97 to −13.90 dBm | 0.116 to 0.137 dB |
+| Corner | SNDR, trimmed | SNDR, untrimmed | SFDR, trimmed | SFDR, untrimmed | Clipped samples | Image error |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 55.92 to 56.04 dB | 54.22 to 55.80 dB | 71.23 to 74.03 dBc | 58.98 to 69.88 dBc | 135 | 0.098 to 0.120 dB |
+| ss | 55.77 to 56.03 dB | 53.98 to 55.77 dB | 67.94 to 74.62 dBc | 58.33 to 69.21 dBc | 135 | 0.084 to 0.104 dB |
+| ff | 55.61 to 56.01 dB | 54.26 to 55.81 dB | 65.96 to 73.96 dBc | 59.12 to 70.12 dBc | 135 | 0.116 to 0.137 dB |
 
 Each range is over the four mismatch samples of the model bench at that corner, on the extracted
-array. The limits are 50 dB SNDR, 58 dBc SFDR and 0.5 dB of image error; the stretch rows (55 dB and
-66 dBc) are not met. Note that the worst SFDR of one sample moves by about 3 dB with small changes of
-its inputs, because the worst line is a wandering limit cycle of the modulator.
+array. The limits are 50 dB SNDR, 58 dBc SFDR and 0.5 dB of image error. The SNDR stretch row
+(55 dB) is met at every sample. The SFDR stretch row (66 dBc) is met at eleven samples and missed at
+ff sample 2 by 0.04 dB, where the line is the third harmonic of the tone from the trimmed cells'
+charge errors (f_s/4 − 3δ for a tone at f_s/4 + δ). With equal cells the same bin lies at −97 dBc,
+so on the thermometer path that line is the cells' and not the modulator's. The clipped samples are
+the modulator's, summed over the 26 records of the tone sweep (about one sample in 50,000).
 
 The untrimmed figures (every cell at code 16) show what the calibration is for: without it the SFDR
-falls to 54.7 dBc in one ss sample, below the 58 dBc of the specification. The model agrees with a
-transistor run of the 6,2,2,6 pattern (array at the found codes, drivers, gate network and balun, G
-settled) on the image within 0.14 dB at every corner and sample.
+falls to 58.3 dBc in one ss sample, close to the 58 dBc of the specification.
+
+image_match compares the model with a transistor run of the 6,2,2,6 pattern (array at the found
+codes, drivers, gate network and balun, G settled to within 1 mV of VR, two whole 16 ns periods).
+What it compares is the pulse's 437.5 MHz content, the charge that the data edges move and the
+balun's transfer. The model's charge per period is not independent of that run: both charge sets are
+scaled so that the trimmed cells add up to the settled run's mean tap current, because the trim
+transient reads the charges before G has settled. The ratios between cells come from the trim
+transient unchanged. The model agrees with the transistors on the image within 0.14 dB at every
+corner and sample.
 
 ![Model output around 437.5 MHz, tt sample 1, for the tone of the worst SFDR](model_spectrum.png)
 
@@ -134,22 +146,37 @@ settled) on the image within 0.14 dB at every corner and sample.
 
 ![Charge moved by a data edge against its position about the zero point, sample 1 of each corner](edge_curve.png)
 
-The dither level trades SNDR against SFDR. The sweep below uses ideal equal cells without jitter
-(`make dither`); the model uses 0.3 LSB, which gives more of both than the 0.25 LSB first planned.
+The modulator's own error sets the ceiling of the main figure. Nine levels leave white error of
+LSB²/12, and 1 + z^-2 passes 1.08·10^-4 of it into the 4 MHz band, so a −3 dBFS tone reaches at most
+56.5 dB. Plain uniform dither adds its power to that error and leaves the worst SNDR about 2 dB
+below the ceiling, while too little of it leaves limit cycles. Dither with a zero of its own at
+f_s/4 (r[n] + r[n−2], or (1 + z^-2)²·r) is shaped twice in band, so it costs almost no SNDR and can
+be made large enough to break the limit cycles. The model uses r[n] + r[n−2] with r uniform within
+±0.35 LSB, which clips about one sample in 50 000 at −3 dBFS. The sweep below uses ideal equal cells
+with 1 ps of jitter, 2^18 samples a record, and the worst of three seeds (`make dither`).
 
-| Dither (LSB) | 0 | 0.1 | 0.2 | 0.25 | 0.3 | 0.4 | 0.5 |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Worst SNDR (dB) | 47.72 | 52.32 | 54.08 | 54.50 | 54.57 | 53.96 | 52.91 |
-| Worst SFDR (dBc) | 54.04 | 55.48 | 59.14 | 61.63 | 64.36 | 67.76 | 66.82 |
+| Dither | a (LSB) | Worst SNDR (dB) | Worst SFDR (dBc) | Clipped samples in 6.8 million |
+| --- | --- | --- | --- | --- |
+| none | 0 | 47.70 | 54.03 | 0 |
+| uniform ±a | 0.25 | 54.13 | 61.39 | 0 |
+| uniform ±a | 0.3 | 54.16 | 63.46 | 0 |
+| uniform ±a | 0.4 | 53.78 | 70.03 | 0 |
+| r[n] + r[n−2] | 0.29 | 55.97 | 67.78 | 0 |
+| r[n] + r[n−2] | 0.35 (model) | 55.96 | 74.07 | 139 |
+| r[n] + r[n−2] | 0.4 | 55.90 | 77.41 | 1572 |
+| (1 + z^-2)²·r | 0.146 | 55.81 | 65.41 | 0 |
+| (1 + z^-2)²·r | 0.2 | 55.95 | 73.70 | 537 |
+| modulator ceiling | | 56.5 | | |
 
-![Worst SNDR and SFDR of the model against the dither amplitude, ideal cells](dither.png)
+![Worst SNDR and SFDR of the model against the kind and amplitude of the dither, ideal cells, with the modulator's 56.5 dB ceiling](dither.png)
 
 ## Noise
 
 ngspice has no periodic noise analysis, so the thermal noise is an estimate: one cell's output
 current noise at 437.5 MHz with its gate held at the crest (`.noise`), scaled by the cell's duty
 (the mean of its current over a period against the crest, 0.26 to 0.27) and summed over eight
-cells. Against the −3 dBFS image in 4 MHz this gives an SNR of 87.9 dB at ff, 89.6 dB at tt and 91.3 dB at ss (model bench, estimate), far above the
+cells. Against the −3 dBFS image in 4 MHz this gives an SNR of 87.9 dB at ff, 89.6 dB at tt and 91.3
+dB at ss (model bench, estimate), far above the
 quantisation and jitter limits.
 
 ## Calibration logic
