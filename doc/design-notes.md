@@ -705,13 +705,21 @@ list.
 
 **The model's fault.** The circuit fault that the model must catch is the comparator mirror's
 output pfet entered at a tenth of its width. CAL then sits low at every trial, the search drops every
-bit, and all eight cells stay at code 0. In a model bench run of the patched copy (4 samples at ss,
-extracted array) the SFDR fell to 54.1 dBc in sample 4 and below 58 dBc in two samples, and the SNDR
-to 51.7 dB. At tt, samples 1 and 2 gave 58.0 and 60.5 dBc, inside the row, so the fault is caught by
-the samples whose untrimmed spread is largest. A fault common to every cell (a wrong mirror ratio, a
-slow driver, a shifted gate bias) is otherwise linear in a thermometer array and leaves SNDR and
-SFDR nearly alone, so the fault that moves them is one that defeats the trim. Its check reruns the
-sfdr row, twelve model bench samples.
+bit, and all eight cells stay at code 0. A fault common to every cell (a wrong mirror ratio, a slow
+driver, a shifted gate bias) is otherwise linear in a thermometer array and leaves SNDR and SFDR
+nearly alone, so the fault that moves them is one that defeats the trim. Its check reruns the sfdr
+row, twelve model bench samples.
+
+With the earlier plain ±0.3 LSB dither and 2^15 samples the fault gave 54.13 dBc at ss sample 4 and
+54.54 dBc at tt sample 4 (CI run of 2026-12-20). After the dither change it was checked once, with
+signoff sim of the model bench on a patched copy, four samples at each corner (extracted array,
+2026-12-21). Every sample's codes were 0. The sfdr row still catches it, but only at ss sample 4,
+with 57.80 dBc against 58. The worst samples at tt and ff gave 58.36 and 58.40 dBc, and the sndr row
+catches nothing (53.76 dB worst). The limiting line is the third harmonic of the tone from the
+untrimmed cells, and the same bin with equal cells lies at −97 dBc. The old catch was about 3 dB
+helped by a modulator line in that bin, which the shaped dither removes (ss sample 4 at code 16,
+plain dither at 2^15: 54.66 dBc with −65.6 dBc in that bin for equal cells). The catch now has
+0.2 dB of margin, so another mismatch draw could let the fault through.
 
 **CI with the model bench.** The CI run of 2026-12-20 that first held the model bench and the
 logic took 7047 s (117 min) on eight cores: the spec check 3688 s and the faults 3296 s. The
