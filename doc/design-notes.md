@@ -652,6 +652,18 @@ dBc up to 2^17 and −68.0 to −68.5 dBc beyond). The model therefore runs 2^18
 record's largest noise bin, and they move by 1 to 2.6 dB with the record, but they lie 5 dB or more
 above the stretch row.
 
+The worst trimmed sample of each corner, model alone on the parameter files of the model bench
+runs of 2026-12-21 (signoff sim, four samples a corner, extracted array), worst SFDR in dBc:
+
+| Dither | Sample | 2^15 | 2^17 | 2^18 |
+| --- | --- | --- | --- | --- |
+| (1 + z^-2)²·r, 0.2 LSB | tt 4 | 67.75 | 68.93 | 71.26 |
+| (1 + z^-2)²·r, 0.2 LSB | ss 4 | 65.58 | 66.37 | 68.04 |
+| (1 + z^-2)²·r, 0.2 LSB | ff 2 | 64.02 | 64.71 | 66.05 |
+| r[n] + r[n−2], 0.35 LSB (model) | tt 4 | 68.57 | 70.80 | 71.23 |
+| r[n] + r[n−2], 0.35 LSB (model) | ss 4 | 66.12 | 67.61 | 67.94 |
+| r[n] + r[n−2], 0.35 LSB (model) | ff 2 | 64.53 | 65.70 | 65.96 |
+
 **What limits the SFDR.** With the dither fixed, the trimmed cells' third harmonic sets the worst
 SFDR of every sample below about 71 dBc. In the model bench runs on the extracted array (four
 samples at each corner), ff sample 2 gave 65.96 dBc, its third harmonic, while the same bin with
