@@ -29,7 +29,7 @@ transistor runs at each corner and mismatch sample, gives the SNDR and SFDR at t
 
 ## Results
 
-The figures come from the CI run of 2026-12-20 that first held the whole-circuit restart (`.ci/run` on a
+The figures come from the CI run of 2026-12-21 with the shaped dither and the clock gate (`.ci/run` on a
 clean clone, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`). The unit array is extracted from its layout
 (capacitance only) in every bench that holds it. The drivers, gate network and comparator are
 schematics. The worst corner is named, and the trim bench runs 8 mismatch samples a corner.
@@ -45,12 +45,13 @@ schematics. The worst corner is named, and the trim bench runs 8 mismatch sample
 | power | at most 10 mW | 7.57 mW (tt); the logic adds 0.027 mW once DONE has risen and 1.80 mW while calibrating (flow estimates) | system bench, extracted array; flow bench |
 | mirror_stability | at least 60 deg | 70.9 deg (tt); ss 72.6, ff 71.1 | mirror bench, extracted array as load |
 | DRC, LVS | clean, match | 0 errors (KLayout and Magic), LVS match | ganrz_array configuration, drawn array |
-| sndr | at least 50 dB | 53.88 dB (ff); tt 54.07, ss 54.15; untrimmed down to 51.98 | model bench, 4 samples a corner, parameters from the extracted array |
-| sfdr | at least 58 dBc | 59.27 dBc (ff); tt 61.78, ss 60.22; untrimmed down to 54.66 | model bench, as above |
-| sndr_stretch, sfdr_stretch | 55 dB, 66 dBc | missed: 53.88 dB, 59.27 dBc (ff) | model bench (stretch rows gate nothing) |
+| sndr | at least 50 dB | 55.61 dB (ff); tt 55.92, ss 55.77; untrimmed down to 53.98 | model bench, 4 samples a corner, parameters from the extracted array |
+| sfdr | at least 58 dBc | 65.96 dBc (ff); tt 71.23, ss 67.94; untrimmed down to 58.33 | model bench, as above |
+| sndr_stretch | 55 dB | met at every sample: 55.61 dB (ff sample 2) | model bench (stretch rows gate nothing) |
+| sfdr_stretch | 66 dBc | missed at ff sample 2 by 0.04 dB (65.96 dBc, the trimmed cells' third harmonic); 67.94 dBc and up elsewhere | model bench |
 | image_match | at most 0.5 dB | 0.137 dB (ff); tt 0.120, ss 0.104 | model bench: model against a transistor run with the extracted array |
-| logic_bench | 0 failures | 0 | logic bench in Icarus, with a reset in the middle of the search |
-| logic_slack | at least 0 ns | 0.113 ns (hold, fast); setup 0.117 ns (slow) | flow bench, routed ganrz_cal at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate |
+| logic_bench | 0 failures | 0 | logic bench in Icarus, with a reset in the middle of the search and one after DONE |
+| logic_slack | at least 0 ns | 0.125 ns (hold, fast); setup 0.132 ns (slow) | flow bench, routed ganrz_cal at ss_n40C_1v60 and ff_n40C_1v95, 5 % derate |
 | logic_routing | 0 | 0 | flow bench |
 
 The project's own rows are met at every corner in the same run: the park loop's phase margin
@@ -62,9 +63,10 @@ calibration found the same codes as the DC search and took 2.697 us.
 Three planted faults were caught in this run: the mirror's bypass capacitor typo by
 mirror_stability, the layout's short trim bit by LVS and the sequencer's reversed comparator sense
 by logic_bench. The fourth, the mirror's output pfet at a tenth of its width (every code 0), runs
-only at a release and was caught by sfdr in the earlier CI run that held it, at 54.13 dBc in one ss
-sample. In a 48-sample mismatch run of the trim bench on the extracted array
-(outside CI, design notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff).
+only at a release. After the change to the shaped dither it was checked once with the model bench
+on a patched copy (signoff sim, four samples a corner) and was caught by sfdr only at ss sample 4,
+at 57.80 dBc, with 0.2 dB to spare. In a 48-sample mismatch run of the trim bench on the extracted
+array (outside CI, design notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff).
 The crossed corners are in the design notes too. The last lines of the two configurations were
 
     SIGNOFF PASS ganrz: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals

@@ -73,7 +73,7 @@ mirror and latch, so the comparator's offset becomes a gain error common to all 
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-20 that first held the whole-circuit restart (`.ci/run`
+Every figure below comes from the CI run of 2026-12-21 with the shaped dither and the clock gate (`.ci/run`
 on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`).
 The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, resistors and capacitors high) and ff (1.9 V,
 85 C, low). The unit array is extracted from its layout (capacitance only) in every bench that holds
@@ -228,12 +228,11 @@ are not drawn.
 
 | Item | Figure | Reason |
 | --- | --- | --- |
-| Stretch SNDR, 55 dB | 53.88 dB worst (ff) | the dithered nine-level modulator alone gives about 54.5 dB; no dither level reaches 55 dB |
-| Stretch SFDR, 66 dBc | 59.27 dBc worst (ff) | the modulator's idle tones and the trimmed mismatch |
+| Stretch SFDR, 66 dBc | 65.96 dBc at ff sample 2, 67.94 dBc and up elsewhere | the trimmed cells' third harmonic on the thermometer path |
 | Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
 | CI time, 30 min | 48 and 56 min on eight cores, 303 and 362 min of CPU, in two runs | the mismatch benches (trim and model) take 169 of those minutes; a two-core machine would pass the 120-minute stop |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
-| Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min |
+| Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min; after the dither change it is caught only at ss sample 4, at 57.80 dBc against 58 |
 
 Not built: the drivers, gate network, comparator and logic layout; background recalibration while
 transmitting. Thermal noise is an estimate from `.noise`.
