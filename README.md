@@ -72,12 +72,13 @@ The crossed corners are in the design notes too. The last lines of the two confi
     SIGNOFF PASS ganrz: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS ganrz_array: 6 passed; not applicable: lef, rebuilt, goals
 
-The run took 48 minutes (2890 s) against the 30-minute aim, on eight cores with 303 minutes of CPU.
-The system bench, which runs without mismatch, merges the extraction's parallel fingers and took
-13.5 to 15 minutes a corner, and the whole-circuit restart (21.5 minutes) ran last. A second run
-with only documents changed gave the same figures in 56 minutes. The model fault
-reruns twelve model bench samples, so it runs only with `make fault-model` (signoff's `--release`).
-The CI time, the stretch rows and the model bench's run time stand on the pending list. The
+The run took 95.6 minutes (5737 s) against the 30-minute aim, on eight cores with 601 minutes of
+CPU. Every bench ran about twice as long as in the run of 2026-12-20 (48 minutes, 303 minutes of
+CPU), the ones that this change does not touch as well. The system bench, which runs without
+mismatch, merges the extraction's parallel fingers and took 30 to 33 minutes a corner, and the
+whole-circuit restart (41 minutes) ran last. The model fault reruns twelve model bench samples, so
+it runs only with `make fault-model` (signoff's `--release`). The CI time, the SFDR stretch row, the
+model bench's run time and the model fault's place outside CI stand on the pending list. The
 datasheet is in `doc/datasheet.md`.
 
 ## Use

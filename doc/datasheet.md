@@ -229,8 +229,8 @@ are not drawn.
 | Item | Figure | Reason |
 | --- | --- | --- |
 | Stretch SFDR, 66 dBc | 65.96 dBc at ff sample 2, 67.94 dBc and up elsewhere | the trimmed cells' third harmonic on the thermometer path |
-| Model bench run time, 3 min a sample | 440 to 490 s at tt | the trim search and both charge transients take about 3 min alone |
-| CI time, 30 min | 48 and 56 min on eight cores, 303 and 362 min of CPU, in two runs | the mismatch benches (trim and model) take 169 of those minutes; a two-core machine would pass the 120-minute stop |
+| Model bench run time, 2 min a sample | 13.0 to 17.4 min a sample in the CI run of 2026-12-21 | the trim search and both charge transients take about half of it |
+| CI time, 30 min and 190 min of CPU | 95.6 min on eight cores, 601 min of CPU (CI run of 2026-12-21); 48 and 56 min, 303 and 362 min of CPU, on 2026-12-20 | the mismatch benches (trim and model) take more than half of it; a two-core machine would pass the 120-minute stop |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
 | Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min; after the dither change it is caught only at ss sample 4, at 57.80 dBc against 58 |
 

@@ -526,6 +526,27 @@ pending list. A second CI run an hour later, with only documents changed, gave e
 again to the last digit but took 56 min 15 s with 361.7 min of user CPU, the whole-circuit restart
 25.5 min of it, so the machine's speed alone moves the CI time by about a sixth.
 
+**CI with the shaped dither and the clock gate.** The CI run of 2026-12-21 (`.ci/run` on a clean
+clone with an empty HOME, eight cores, nothing else on the machine, timed with `/usr/bin/time -v`)
+took 95.6 min (5737 s) with 600.8 min of user CPU, and both configurations ended SIGNOFF PASS. The
+spec check took 5595 s. Every bench ran about twice as long as in the run of 2026-12-20, the ones
+that nothing in this change touches as well, so the machine's speed accounts for most of it. Wall
+time of each bench's runs, from the run folders:
+
+| Bench | Runs | Minutes, summed | Each | 2026-12-20, each |
+| --- | --- | --- | --- | --- |
+| model | 12 | 177.3 | 13.0 to 17.4 | 6.4 to 8.7 |
+| trim | 24 | 162.6 | 6.2 to 7.6 | 2.8 to 3.5 |
+| system | 3 | 93.3 | 29.9 to 32.8 | 13.5 to 15.0 |
+| gatenet | 3 | 47.9 | 15.3 to 16.4 | 7.3 to 8.1 |
+| restart | 3 | 47.9 | 15.4 to 16.3 | 7.5 to 7.8 |
+| system_restart | 1 | 41.3 | 41.3 | 21.5 |
+| drivers, edge, comparator, flow and the rest | 18 | 49.4 | up to 6.2 | up to 3.1 |
+
+The model step of the model bench now takes 21 to 24 s a sample (`model_seconds`), against about
+3 s at 2^15 samples, which is about 4 min of the model bench's 177. The 30-minute aim and the
+190-minute CPU budget are missed by far in this run, and both stand on the pending list.
+
 ## Calibration logic timing
 
 **The first sequencer missed setup by 3 ns at the slow corner.** In the stock OpenROAD flow (flow
@@ -709,8 +730,8 @@ swing, nearly equal and opposite for the two edges, so it acts as a small linear
 
 **Run time.** One sample took 440 to 490 s at tt on the extracted array, two samples side by side
 (search 173 to 183 s, edge 118 to 139 s, image 117 to 190 s, model 2 s), against the budget of 3
-minutes a sample. The search session alone reaches the budget: it keeps the trim bench's 72
-operating points and both 112 ns charge transients. The image needs about 300 ns of settling before
+minutes a sample then (2 minutes in the run-time budgets now). The search session alone reaches
+the budget: it keeps the trim bench's 72 operating points and both 112 ns charge transients. The image needs about 300 ns of settling before
 its window. Only the needed vectors are saved, the trim bench's extra crest operating points are
 left out, and the edge run went from five offsets to three. The budget stays missed, on the pending
 list.
