@@ -74,7 +74,7 @@ The crossed corners are in the design notes too. The last lines of the two confi
 
 The run took 95.6 minutes (5737 s) against the 30-minute aim, on eight cores with 601 minutes of
 CPU. Every bench ran about twice as long as in the run of 2026-12-20 (48 minutes, 303 minutes of
-CPU), the ones that this change does not touch as well. The system bench, which runs without
+CPU), the trim, gate network and restart benches as well, whose circuits did not change. The system bench, which runs without
 mismatch, merges the extraction's parallel fingers and took 30 to 33 minutes a corner, and the
 whole-circuit restart (41 minutes) ran last. The model fault reruns twelve model bench samples, so
 it runs only with `make fault-model` (signoff's `--release`). The CI time, the SFDR stretch row, the

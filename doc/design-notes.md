@@ -529,8 +529,9 @@ again to the last digit but took 56 min 15 s with 361.7 min of user CPU, the who
 **CI with the shaped dither and the clock gate.** The CI run of 2026-12-21 (`.ci/run` on a clean
 clone with an empty HOME, eight cores, nothing else on the machine, timed with `/usr/bin/time -v`)
 took 95.6 min (5737 s) with 600.8 min of user CPU, and both configurations ended SIGNOFF PASS. The
-spec check took 5595 s. Every bench ran about twice as long as in the run of 2026-12-20, the ones
-that nothing in this change touches as well, so the machine's speed accounts for most of it. Wall
+spec check took 5595 s. Every bench ran about twice as long as in the run of 2026-12-20, the trim,
+gate network and restart benches as well, whose circuits did not change, so the machine's speed
+accounts for most of it. Wall
 time of each bench's runs, from the run folders:
 
 | Bench | Runs | Minutes, summed | Each | 2026-12-20, each |
