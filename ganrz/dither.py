@@ -68,14 +68,7 @@ def run(parameters, settings=SETTINGS, jitters_s=JITTERS_S, seeds=SEEDS, samples
 def summary(rows):
     """Per kind and amplitude, the worst over seeds and jitter: (kind, amplitude, sndr, sfdr, clipped, margin),
     with clipped the most over the seeds and margin the smaller distance above the two stretch rows."""
-    table = []
-    for (kind, amplitude), group in itertools.groupby(rows, key=lambda row: row[:2]):
-        group = list(group)
-        sndr = min(row[4] for row in group)
-        sfdr = min(row[7] for row in group)
-        clipped = max(row[10] for row in group)
-        table.append((kind, amplitude, sndr, sfdr, clipped, min(sndr - SNDR_STRETCH_DB, sfdr - SFDR_STRETCH_DB)))
-    return table
+    return [(*row, min(row[2] - SNDR_STRETCH_DB, row[3] - SFDR_STRETCH_DB)) for row in worst(rows)]
 
 
 def pick(table, records):
@@ -91,11 +84,12 @@ def pick(table, records):
     return min((row for row in level if row[3] >= highest - SFDR_SPREAD_DB), key=lambda row: row[4])
 
 
-def by_jitter(rows, jitter_ps):
-    """Per kind and amplitude at one jitter, the worst over seeds: (kind, amplitude, sndr, sfdr, clipped)."""
+def worst(rows, jitter_ps=None):
+    """Per kind and amplitude, the worst over seeds, and over jitter unless one is given:
+    (kind, amplitude, sndr, sfdr, clipped)."""
     found = {}
     for kind, amplitude, jitter, _, sndr, _, _, sfdr, _, _, clipped in rows:
-        if jitter != jitter_ps:
+        if jitter_ps is not None and jitter != jitter_ps:
             continue
         old = found.get((kind, amplitude), (math.inf, math.inf, 0))
         found[kind, amplitude] = (min(old[0], sndr), min(old[1], sfdr), max(old[2], clipped))
@@ -113,7 +107,7 @@ def write_csv(rows, path):
 def plot(rows, path, title, chosen):
     figure, panes = plt.subplots(1, 2, figsize=(8.0, 4.0), dpi=100)
     for jitter_ps, style in ((0.0, "--"), (model.JITTER_S * 1e12, "-")):
-        table = by_jitter(rows, jitter_ps)
+        table = worst(rows, jitter_ps)
         for kind in KIND_LABELS:
             points = sorted((amplitude, sndr, sfdr) for name, amplitude, sndr, sfdr, _ in table if name == kind)
             if not points:
@@ -174,7 +168,7 @@ def main(arguments=None):
     print(f"model, {title}; worst over seeds {', '.join(map(str, SEEDS))}")
     print(f"{'kind':>8} {'a (LSB)':>8} {'jitter':>6} {'sndr_db':>8} {'sfdr_db':>8} {'clipped':>8}")
     for jitter_ps in (0.0, model.JITTER_S * 1e12):
-        for kind, amplitude, sndr, sfdr, clipped in by_jitter(rows, jitter_ps):
+        for kind, amplitude, sndr, sfdr, clipped in worst(rows, jitter_ps):
             print(f"{kind:>8} {amplitude:>8.3g} {jitter_ps:>4.0f}ps {sndr:>8.2f} {sfdr:>8.2f} {clipped:>8d}")
     print(f"modulator ceiling {quantiser_ceiling_db():.2f} dB")
     kind, amplitude, sndr, sfdr, clipped, margin = chosen
