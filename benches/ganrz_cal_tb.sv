@@ -87,6 +87,7 @@ module ganrz_cal_tb;
     // The sequencer's flops run on its gated clock. Every edge of it must be an edge of clk in the
     // same direction, so a high pulse is never cut short or started late.
     int gated_edges = 0;
+    wire [CELLS*BITS+CELLS+7:0] all_outputs = {shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim};
     real clock_fall = 0.0;
 
     always @(negedge clk) clock_fall = $realtime;
@@ -398,11 +399,11 @@ module ganrz_cal_tb;
 
     // every output held, and no edge of the gated clock, long after done
     task automatic check_held();
-        logic [CELLS*BITS+CELLS+7:0] outputs = {shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim};
+        logic [CELLS*BITS+CELLS+7:0] outputs = all_outputs;
         int held_edges = gated_edges;
         for (int clock = 0; clock < HELD_CLOCKS; clock++) begin
             @(negedge clk);
-            if ({shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim} !== outputs)
+            if (all_outputs !== outputs)
                 report(CHECK_HELD, $sformatf("outputs moved %0d clocks after done: shunt %b bypass %b hold_reset %b sample %b hold %b park %b strobe %b done %b select %b trim %h",
                                              clock + 1, shunt, bypass, hold_reset, sample, hold, park, strobe, done, select, trim));
         end
