@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch dither plots fault-model clean
+.PHONY: all setup rtl test signoff crossed layout layout-plot mismatch dither plots runtime fault-model clean
 
 all: rtl
 
@@ -70,6 +70,10 @@ fault-model: setup rtl layout
 RUN ?= build/signoff/ganrz
 plots: setup
 	python3 -m ganrz.plots $(RUN) --out doc
+
+# wall time of every bench run of a sign-off run, from its run folders
+runtime:
+	python3 benches/runtime.py $(RUN)
 
 clean:
 	rm -rf build

@@ -50,6 +50,9 @@ xrinj injn cal 0 sky130_fd_pr__res_high_po W=0.35 L=100
 xcomp cal calref strobe park comp vddc 0 ganrz_comparator
 xload comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_1
 
+* KLU solves the matrix
+.option klu
+
 .control
 save v(cal) v(calref) v(comp) v(xarr.xc2.n1) i(vddc)
 

@@ -58,6 +58,9 @@ ron outn vsup 50
 rcal cal vsup 1k
 rcalref calref vsup 1k
 
+* KLU solves the matrix
+.option klu
+
 .control
 save clk vdrv i(vdrv) swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7
 tran 1p 100n 0 10p

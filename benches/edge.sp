@@ -37,6 +37,9 @@ RCAL cal vdd 1k
 VAMP outp 0 {vdd}
 VOUTN outn 0 {vdd}
 
+* KLU solves the matrix
+.option klu
+
 .control
 save i(vamp)
 tran 10p 32n 0 10p
