@@ -37,6 +37,10 @@ def parameters(lines):
             for word in line.split()[1:] if "=" in word}
 
 
+def failed_measures(log):
+    return [next(name for name in match.groups() if name) for match in FAILED_MEASURE.finditer(log)]
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: merged_deck.py DECK")
@@ -64,7 +68,7 @@ def main():
     except bench.BenchError as problem:
         sys.exit(f"{deck.name}: {problem}")
 
-    failed = [next(name for name in match.groups() if name) for match in FAILED_MEASURE.finditer(log)]
+    failed = failed_measures(log)
     if failed:
         sys.exit(f"{deck.name}: the measures {', '.join(failed)} found nothing")
     if "Doing analysis at TEMP" not in log:

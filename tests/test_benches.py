@@ -11,6 +11,9 @@ sys.path.insert(0, str(BENCHES))
 spec = importlib.util.spec_from_file_location("ganrz_bench", BENCHES / "ganrz_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+spec = importlib.util.spec_from_file_location("merged_deck", BENCHES / "merged_deck.py")
+merged_deck = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merged_deck)
 
 
 def devices(text, cell):
@@ -60,6 +63,34 @@ class MismatchSwitchTest(unittest.TestCase):
         self.assertTrue(bench.without_mismatch("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n"))
         self.assertFalse(bench.without_mismatch("* tt\n.param MC_MM_SWITCH=1\n"))
         self.assertFalse(bench.without_mismatch("* a header that names no switch\n"))
+
+
+class MergedDeckTest(unittest.TestCase):
+    def setUp(self):
+        self.lines = merged_deck.body(BENCHES / "gatenet.sp")
+
+    def test_blocks_dropped_and_bench_files_written_out(self):
+        self.assertFalse([line for line in self.lines if line.lower().startswith(".include")])
+        self.assertIn("lo_emf", merged_deck.parameters(self.lines))
+        self.assertTrue(any(line.startswith("xgn lo g shunt") for line in self.lines))
+        self.assertIn("tran 20p 1960n 0 50p", self.lines)
+
+    def test_deck_ends_before_end_card(self):
+        self.assertEqual([line for line in self.lines if line.split()[:1] == [".end"]], [])
+        self.assertEqual(self.lines[-1].strip().lower(), ".endc")
+
+    def test_deck_leaves_corner_parameters_alone(self):
+        header = [".param MC_MM_SWITCH=0", ".param vdd=1.8"]
+        self.assertEqual(merged_deck.parameters(self.lines) & merged_deck.parameters(header), set())
+        self.assertEqual(merged_deck.parameters([".param vdd=1.7 lo_emf=1"]), {"vdd", "lo_emf"})
+
+    def test_failed_measures_are_named(self):
+        log = ("pad_sample = 3.7773e-01 at= 5.6e-07\n"
+               "meas tran tz_fall when v(g)=0.5 fall=1 from=1897n failed!\n"
+               "Error: measure  tz_rise  :  out of interval\n"
+               "crest_v = failed\n")
+        self.assertEqual(merged_deck.failed_measures(log), ["tz_fall", "tz_rise", "crest_v"])
+        self.assertEqual(merged_deck.failed_measures("pad_sample = 3.7773e-01\n"), [])
 
 
 if __name__ == "__main__":
