@@ -1,8 +1,7 @@
 """Runs a plain deck on the cells' netlist, with the extracted array's parallel fingers merged where there is no mismatch.
 
-The deck is written as signoff would run it: its own copies of the blocks are dropped and the corner's
-header and the cells come first. The figures are the lines that ngspice prints, so the rows read them
-exactly as from the plain deck.
+signoff renames probes into an extracted block (x1.x2.n to x1.x2_n) only for a plain deck, so a deck run
+here must probe nothing inside the array.
 """
 
 import os
