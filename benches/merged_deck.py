@@ -1,8 +1,4 @@
-"""Runs a plain deck on the cells' netlist, with the extracted array's parallel fingers merged where there is no mismatch.
-
-signoff renames probes into an extracted block (x1.x2.n to x1.x2_n) only for a plain deck, so a deck run
-here must probe nothing inside the array.
-"""
+"""Runs a plain deck on the cells' netlist, with the extracted array's parallel fingers merged where there is no mismatch."""
 
 import os
 import pathlib
@@ -31,6 +27,19 @@ def body(deck, title=True):
     return lines
 
 
+def flat_probes(lines):
+    """Probes into the array's cells renamed as in the extraction (xarr.xc2.n1 to xarr.xc2_n1), as signoff does for a plain deck."""
+    joined = re.sub(r"\n\+", " ", "\n".join(lines))
+    arrays = re.findall(r"(?im)^(x\w+)\b.*\bganrz_array\s*$", joined)
+    probes = [re.compile(rf"(?i)\b({re.escape(name)}\.x\w+)\.(\w+)") for name in arrays]
+    renamed = []
+    for line in lines:
+        for probe in probes:
+            line = probe.sub(r"\1_\2", line)
+        renamed.append(line)
+    return renamed
+
+
 def parameters(lines):
     return {word.split("=", 1)[0].lower() for line in lines if line.lower().startswith(".param")
             for word in line.split()[1:] if "=" in word}
@@ -49,7 +58,8 @@ def main():
     try:
         text = netlist.read_text()
         header_text = header.read_text()
-        if bench.array_extracted(text) and bench.without_mismatch(header_text):
+        flat = bench.array_extracted(text)
+        if flat and bench.without_mismatch(header_text):
             merged, fingers, devices = bench.merge_fingers(text)
             netlist = folder / "merged.spice"
             netlist.write_text(merged)
@@ -58,6 +68,8 @@ def main():
 
         # A deck's own default would override the corner's value here, where signoff would put the corner last.
         lines = body(deck)
+        if flat:
+            lines = flat_probes(lines)
         clash = parameters(lines) & parameters(header_text.splitlines())
         if clash:
             raise bench.BenchError(f"the deck sets the corner's parameters {', '.join(sorted(clash))}")

@@ -92,6 +92,12 @@ class MergedDeckTest(unittest.TestCase):
         self.assertEqual(merged_deck.failed_measures(log), ["tz_fall", "tz_rise", "crest_v"])
         self.assertEqual(merged_deck.failed_measures("pad_sample = 3.7773e-01\n"), [])
 
+    def test_probes_into_the_array_follow_the_extraction(self):
+        lines = merged_deck.flat_probes(merged_deck.body(BENCHES / "comparator.sp"))
+        self.assertIn("let n1_v = v(xarr.xc2_n1)", lines)
+        self.assertIn("save v(cal) v(calref) v(comp) v(xarr.xc2_n1) i(vddc)", lines)
+        self.assertEqual(merged_deck.flat_probes(["let hv = v(xgn.hv)"]), ["let hv = v(xgn.hv)"])
+
 
 if __name__ == "__main__":
     unittest.main()
