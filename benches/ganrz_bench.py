@@ -34,9 +34,9 @@ def lo_source():
     return ["VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)", "RLO los lob 50", "CLO lob lo {lo_dc_block}"]
 
 
-def park_at_crest():
+def park_at_crest(max_step=None):
     """Control lines: G's crest from a short transient, then G held there and the array parked."""
-    return ["tran 20p 40n", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
+    return [f"tran 20p 40n{f' 0 {max_step}' if max_step else ''}", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
             "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
 
 
@@ -140,27 +140,54 @@ def offset_devices(array, gate, offsets, reference, flat):
     return lines
 
 
-def search_control(array, flat, select_param="sel{cell}", before_op=(), after_op=()):
+def supply_variable():
+    """Control lines that keep VDD's value in the variable supply, for alter, which takes numbers only.
+
+    A vector made by let lives in the current plot and is lost at the next analysis, a variable is not.
+    """
+    return ["let supply = @vdd[dc]", "set supply = $&supply"]
+
+
+def search_control(array, flat, select_param="sel{cell}", before_op=(), after_op=(), select_sources=None):
     """The FSM's search unrolled into ngspice control lines: MSB first, a bit kept while CAL sits above CALREF.
 
-    after_op lines follow every trial's operating point, with {cell} and {bit} filled in.
+    after_op lines follow every trial's operating point, with {cell} and {bit} filled in. Without
+    select_sources every trial reloads the circuit. With it, the circuit is loaded once, a trial sets the
+    trim sources by alter, and a cell is selected by setting the named sources, {name: (selected, idle)}
+    in units of VDD. The parameters follow by alterparam in both cases, so a later reset keeps the codes.
     """
-    lines = []
+    fast = select_sources is not None
+
+    def trim_bit(cell, bit, value):
+        lines = [f"alterparam t{cell}_{bit} = {value}"]
+        if fast:
+            lines.append(f"alter vt{cell}_{bit} dc = {'$supply' if value else 0}")
+        return lines
+
+    def select(cell, chosen):
+        lines = [f"alterparam {select_param.format(cell=cell)} = {int(chosen)}"]
+        for name, levels in (select_sources or {}).items():
+            lines += [f"let level = {levels[0 if chosen else 1]} * $supply", f"alter {name.format(cell=cell)} dc = $&level"]
+        return lines
+
+    # the reset applies what the caller set by alterparam before the search
+    lines = ["reset", *supply_variable()] if fast else []
     for cell in range(CELLS):
-        lines.append(f"alterparam {select_param.format(cell=cell)} = 1")
-        lines += [f"alterparam t{cell}_{bit} = {int(bit == BITS - 1)}" for bit in range(BITS)]
+        lines += select(cell, True)
+        for bit in range(BITS):
+            lines += trim_bit(cell, bit, int(bit == BITS - 1))
         for bit in range(BITS - 1, -1, -1):
             if bit != BITS - 1:
-                lines.append(f"alterparam t{cell}_{bit} = 1")
-            lines += ["reset", *before_op, "op",
+                lines += trim_bit(cell, bit, 1)
+            lines += [*([] if fast else ["reset"]), *before_op, "op",
                       f"echo \"n1_c{cell}_b{bit} = $&v({cell_node(array, f'xc{cell}', 'n1', flat)})\"",
                       "let margin = (v(cal) - v(calref)) * 1e3",
                       f"echo \"margin_mv_c{cell}_b{bit} = $&margin\"",
                       "let keep = v(cal) gt v(calref)",
                       f"echo \"keep_c{cell}_b{bit} = $&keep\"",
                       *(line.format(cell=cell, bit=bit) for line in after_op),
-                      "if keep = 0", f"alterparam t{cell}_{bit} = 0", "end"]
-        lines.append(f"alterparam {select_param.format(cell=cell)} = 0")
+                      "if keep = 0", *trim_bit(cell, bit, 0), "end"]
+        lines += select(cell, False)
     return lines
 
 

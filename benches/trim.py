@@ -25,6 +25,14 @@ EDGE = 100e-12
 # taken as a ratio to their mean
 ORDER = [0] + [slot for cell in range(1, bench.CELLS) for slot in (cell, 0)]
 
+# Step limits. The charge windows take the step that the truncation error gives, which puts the points
+# on each pulse; a fixed cap of 67 to 100 ps samples the pulse at a phase that differs from slot to slot
+# and moved single cells by up to 0.17 %. The crest keeps a cap, because max v(g) reads the points.
+CREST_STEP = "50p"
+CHARGE_STEP = "200p"
+# the search's own selection with tx = 0: VSEL to VDD, and the cell's OUTN switch off
+SEARCH_SOURCES = {"vsel{cell}": (1, 0), "vswnp{cell}": (0, 1)}
+
 
 def slot_start(slot):
     return FIRST_TROUGH + (SETTLE_PERIODS + SLOT * slot) * bench.PERIOD
@@ -82,7 +90,7 @@ def deck(header, netlist):
 
 
 def charge_run(tag):
-    lines = ["reset", f"tran 20p {slot_start(len(ORDER)):.5g}"]
+    lines = ["reset", f"tran 20p {slot_start(len(ORDER)):.5g} 0 {CHARGE_STEP}"]
     for slot, cell in enumerate(ORDER):
         start = slot_start(slot) + bench.PERIOD
         lines.append(f"meas tran q_s{slot} integ i(vamp) from={start:.5g} to={start + bench.PERIOD:.5g}")
@@ -97,13 +105,16 @@ def charge_run(tag):
 
 
 def crest_transmit(tag, flat):
-    """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN."""
-    lines = []
+    """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN.
+
+    With tx = 1 a cell goes onto OUTP with VSWPD at VDD and VSWNP at -VDD, set by alter without a reload.
+    """
+    lines = ["reset", *bench.supply_variable()]
     for cell in range(bench.CELLS):
-        lines += [f"alterparam on{cell} = 1", "reset", "op",
+        lines += [f"alter vswpd{cell} dc = $supply", f"alter vswnp{cell} dc = -$supply", "op",
                   "let current = -i(vamp)", f"echo \"crest_tx_{tag}_{cell} = $&current\"",
                   f"echo \"n1_tx_{tag}_{cell} = $&v({bench.cell_node('xarray', f'xc{cell}', 'n1', flat)})\"",
-                  f"alterparam on{cell} = 0"]
+                  f"alter vswpd{cell} dc = 0", f"alter vswnp{cell} dc = 0"]
     return lines
 
 
@@ -128,10 +139,10 @@ def main():
     except bench.BenchError as problem:
         sys.exit(f"trim bench: {problem}")
     lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest()]
+    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest(CREST_STEP)]
     lines += bench.search_control("xarray", extracted, after_op=[
         "let current = i(vical)", "echo \"crest_park_c{cell}_b{bit} = $&current\"",
-        "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""])
+        "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""], select_sources=SEARCH_SOURCES)
     lines += ["alterparam park = 0", "alterparam tx = 1"]
     lines += crest_transmit("trimmed", extracted)
     lines += ["alterparam rpark = 1e12"]

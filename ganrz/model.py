@@ -203,22 +203,42 @@ def quantise(signal, dither_sequence):
 
     E = D + Q, so the quantiser sees u[n] + d[n] + d[n-2] + q[n-2]. A sample is clipped when the
     level it wants lies outside 0 to 8; the clamp's extra error stays in E and is shaped with it.
+    Rows of a two-dimensional signal are separate records, each with its own clip count.
     """
-    levels = np.empty(len(signal), dtype=int)
-    last_error, error_before = 0.0, 0.0
-    clipped = 0
+    signal = np.asarray(signal, float)
+    records = np.atleast_2d(signal)
+    dithers = np.atleast_2d(np.asarray(dither_sequence, float))
+    count, samples = records.shape
+    pairs = -(-samples // 2)
+
+    # The error fed back is two samples old, so the even and the odd samples form two separate
+    # first-order loops, and every loop of every record steps together. An odd record gets one
+    # padding sample at mid level, which can never clip, and loses it again at the end.
+    def lanes(values, padding):
+        padded = np.full((count, 2 * pairs), float(padding))
+        padded[:, :samples] = values
+        return np.ascontiguousarray(padded.reshape(count, pairs, 2).transpose(1, 0, 2))
+
+    inputs, offsets = lanes(records, MID_LEVEL), lanes(dithers, 0.0)
+    wanted_levels = np.empty_like(inputs)
+    levels = np.empty_like(inputs)
+    wanted, error = np.zeros((count, 2)), np.zeros((count, 2))
 
     # Without dither the loop idle-tones, giving 47.7 dB SNDR at the band centre and a tone
     # at f_s/2 - f_in near -57 dBc at the band edges. The dither is added ahead of the
     # quantiser but inside E, so 1 + z^-2 shapes it out of the band with the rest of E.
-    for n, (u, d) in enumerate(zip(np.asarray(signal, float).tolist(), np.asarray(dither_sequence, float).tolist())):
-        wanted = u + error_before
-        level = math.floor(wanted + d + 0.5)
-        if not 0 <= level <= CELLS:
-            clipped += 1
-            level = min(max(level, 0), CELLS)
-        error_before, last_error = last_error, level - wanted
-        levels[n] = level
+    for pair in range(pairs):
+        np.add(inputs[pair], error, out=wanted)
+        level = wanted_levels[pair]
+        np.add(wanted, offsets[pair], out=level)
+        np.add(level, 0.5, out=level)
+        np.floor(level, out=level)
+        np.minimum(np.maximum(level, 0, out=levels[pair]), CELLS, out=levels[pair])
+        np.subtract(levels[pair], wanted, out=error)
+    clipped = ((wanted_levels < 0) | (wanted_levels > CELLS)).sum(axis=(0, 2))
+    levels = levels.transpose(1, 0, 2).reshape(count, 2 * pairs)[:, :samples].astype(int)
+    if signal.ndim == 1:
+        return levels[0], int(clipped[0])
     return levels, clipped
 
 
@@ -244,16 +264,23 @@ def thermometer(levels):
 def sample_charge(levels, charges):
     """Differential charge of one LO period in each sample, sum over k of (2 d_k - 1) Q_k."""
     charges = np.asarray(charges, float)
-    return np.where(thermometer(levels), charges, -charges).sum(axis=1)
+    # one sum for each of the nine levels, looked up for every sample
+    per_level = np.where(thermometer(np.arange(CELLS + 1)), charges, -charges).sum(axis=1)
+    return per_level[np.asarray(levels)]
 
 
 def edge_charge(levels, charges, parameters, jitter_s=0.0, rng=None):
     """Differential charge that the data edges add at the start of each sample; the record wraps round."""
-    on = thermometer(levels)
-    before = np.roll(on, 1, axis=0)
-    rising = np.where(on & ~before, charges, 0.0).sum(axis=1)
-    falling = np.where(before & ~on, charges, 0.0).sum(axis=1)
-    offset = np.zeros(len(on)) if not jitter_s else jitter_s * rng.standard_normal(len(on))
+    levels = np.asarray(levels)
+    charges = np.asarray(charges, float)
+
+    # the charge turned on and off by each pair of levels (previous, present), looked up for every sample
+    previous, present = np.divmod(np.arange((CELLS + 1) ** 2), CELLS + 1)
+    on, before = thermometer(present), thermometer(previous)
+    pair = np.roll(levels, 1) * (CELLS + 1) + levels
+    rising = np.where(on & ~before, charges, 0.0).sum(axis=1)[pair]
+    falling = np.where(before & ~on, charges, 0.0).sum(axis=1)[pair]
+    offset = np.zeros(len(levels)) if not jitter_s else jitter_s * rng.standard_normal(len(levels))
     rise = np.interp(offset, parameters.edge_offset, parameters.rise_fraction)
     fall = np.interp(offset, parameters.edge_offset, parameters.fall_fraction)
 
@@ -269,17 +296,23 @@ def pulse_component(parameters, frequency):
     return (rotation * parameters.pulse_current).sum(axis=1) / parameters.pulse_current.sum()
 
 
-def band_current(period_charge, edges, parameters, low_hz, high_hz, jitter_s=0.0, rng=None):
-    """Complex Fourier coefficients (A) of i(OUTP) - i(OUTN) on the record's bins from low to high.
-
-    period_charge holds c_m for every LO period, edges the edge charge at the start of every sample.
-    """
-    periods = len(period_charge)
+def band_bins(parameters, periods, low_hz, high_hz):
+    """The bins from low to high of a record of whole LO periods, their frequencies and the record's length."""
     record = periods / parameters.lo_hz
     bins = np.arange(math.ceil(low_hz * record - 1e-6), math.floor(high_hz * record + 1e-6) + 1)
     if bins[0] < 0 or bins[-1] >= periods:
         raise MeasurementError(f"{low_hz:g} to {high_hz:g} Hz lies outside the LO rate")
-    frequency = bins / record
+    return bins, bins / record, record
+
+
+def band_current(period_charge, edges, parameters, low_hz, high_hz, jitter_s=0.0, rng=None, pulse=None):
+    """Complex Fourier coefficients (A) of i(OUTP) - i(OUTN) on the record's bins from low to high.
+
+    period_charge holds c_m for every LO period, edges the edge charge at the start of every sample.
+    pulse may give pulse_component on those bins, worked out once for records of one length.
+    """
+    periods = len(period_charge)
+    bins, frequency, record = band_bins(parameters, periods, low_hz, high_hz)
 
     # Each period's jitter moves its pulse in time. We take the phase at the band centre,
     # because across 4 MHz it changes by less than 1% of an already small term.
@@ -288,9 +321,12 @@ def band_current(period_charge, edges, parameters, low_hz, high_hz, jitter_s=0.0
         shift = jitter_s * rng.standard_normal(periods)
         charge = charge * np.exp(-2j * np.pi * 0.5 * (low_hz + high_hz) * shift)
 
-    edge_sequence = np.zeros(periods)
-    edge_sequence[::parameters.periods_per_sample] = edges
-    current = pulse_component(parameters, frequency) * np.fft.fft(charge)[bins] + np.fft.fft(edge_sequence)[bins]
+    # The edges fall on the first period of every sample, so their transform over the periods repeats
+    # the transform over the samples.
+    edge_spectrum = np.fft.fft(np.asarray(edges, float))[bins % len(edges)]
+    if pulse is None:
+        pulse = pulse_component(parameters, frequency)
+    current = pulse * np.fft.fft(charge)[bins] + edge_spectrum
     return frequency, current / record
 
 
@@ -362,7 +398,7 @@ def input_cycles(offset_hz, samples, sample_hz):
     return samples // 4 + round(offset_hz * samples / sample_hz)
 
 
-def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz=BAND_HALF_WIDTH_HZ):
+def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz=BAND_HALF_WIDTH_HZ, pulse=None):
     """Output current bins around the band centre for one modulated record, with jitter and noise."""
     samples = len(levels)
     record = samples / parameters.sample_hz
@@ -370,16 +406,24 @@ def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz
     edges = edge_charge(levels, charges, parameters, jitter_s, edge_rng)
     periods = np.repeat(sample_charge(levels, charges), parameters.periods_per_sample)
     frequency, current = band_current(periods, edges, parameters, BAND_CENTRE_HZ - span_hz,
-                                      BAND_CENTRE_HZ + span_hz, jitter_s, jitter_rng)
+                                      BAND_CENTRE_HZ + span_hz, jitter_s, jitter_rng, pulse)
     return frequency, add_thermal_noise(parameters, frequency, current, record, noise_rng)
+
+
+def tone_input(parameters, offset_hz, phase_deg, stream, dither_lsb=DITHER_LSB, kind=DITHER_KIND,
+               samples=RECORD_SAMPLES):
+    """One case of the tone sweep before the modulator: its input tone, its dither and the image tone's frequency."""
+    cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
+    return (tone_signal(samples, cycles, phase_deg), dither(samples, dither_lsb, kind, stream),
+            parameters.lo_hz - cycles * parameters.sample_hz / samples)
 
 
 def tone_record(parameters, offset_hz, phase_deg, stream, dither_lsb=DITHER_LSB, kind=DITHER_KIND,
                 samples=RECORD_SAMPLES):
     """One case of the tone sweep: the modulator's levels, its clipped samples and the image tone's frequency."""
-    cycles = input_cycles(offset_hz, samples, parameters.sample_hz)
-    levels, clipped = quantise(tone_signal(samples, cycles, phase_deg), dither(samples, dither_lsb, kind, stream))
-    return levels, clipped, parameters.lo_hz - cycles * parameters.sample_hz / samples
+    signal, dither_sequence, tone_hz = tone_input(parameters, offset_hz, phase_deg, stream, dither_lsb, kind, samples)
+    levels, clipped = quantise(signal, dither_sequence)
+    return levels, clipped, tone_hz
 
 
 def sweep_cases(offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG):
@@ -396,18 +440,24 @@ def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTE
     A case is (figure, offset_hz, phase_deg); the input tone sits at f_s/4 + offset and its image
     at f_LO - f_s/4 - offset. Every charge set sees the same modulator, jitter and noise draws.
     """
+    cases = sweep_cases(offsets_hz, phases_deg)
+    inputs = [tone_input(parameters, offset_hz, phase_deg, [seed, index], dither_lsb, kind, samples)
+              for index, offset_hz, phase_deg in cases]
+    records, clipped = quantise(np.array([signal for signal, _, _ in inputs]),
+                                np.array([dither_sequence for _, dither_sequence, _ in inputs]))
+    # every record has the same bins, so the pulse's component on them is worked out once
+    _, frequency, _ = band_bins(parameters, samples * parameters.periods_per_sample,
+                                BAND_CENTRE_HZ - BAND_HALF_WIDTH_HZ, BAND_CENTRE_HZ + BAND_HALF_WIDTH_HZ)
+    pulse = pulse_component(parameters, frequency)
+
     found = [([], []) for _ in charge_sets]
-    clipped = 0
-    for index, offset_hz, phase_deg in sweep_cases(offsets_hz, phases_deg):
-        levels, case_clipped, tone_hz = tone_record(parameters, offset_hz, phase_deg, [seed, index], dither_lsb,
-                                                    kind, samples)
-        clipped += case_clipped
+    for (index, offset_hz, phase_deg), levels, (_, _, tone_hz) in zip(cases, records, inputs):
         for charges, (sndr, sfdr) in zip(charge_sets, found):
-            frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s)
+            frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s, pulse=pulse)
             figure = band_figures(frequency, load_power(parameters, frequency, current), tone_hz)
             sndr.append((figure[0], offset_hz, phase_deg))
             sfdr.append((figure[1], offset_hz, phase_deg))
-    return [(worst(sndr), worst(sfdr)) for sndr, sfdr in found], clipped
+    return [(worst(sndr), worst(sfdr)) for sndr, sfdr in found], int(clipped.sum())
 
 
 def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_LSB, seed=1, span_hz=10e6,
