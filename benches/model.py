@@ -41,8 +41,8 @@ def trim_session(folder, header, netlist, flat):
               "HSENSE sense 0 VAMP 1",
               "VNOISE noisein 0 dc 0 ac 1",
               "RNOISE noisein 0 1k"]
-    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest()]
-    lines += bench.search_control("xarray", flat)
+    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest(trim.CREST_STEP)]
+    lines += bench.search_control("xarray", flat, select_sources=trim.SEARCH_SOURCES)
 
     lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
     lines += trim.charge_run("trimmed")
