@@ -34,10 +34,27 @@ def lo_source():
     return ["VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)", "RLO los lob 50", "CLO lob lo {lo_dc_block}"]
 
 
-def park_at_crest(max_step=None):
-    """Control lines: G's crest from a short transient, then G held there and the array parked."""
-    return [f"tran 20p 40n{f' 0 {max_step}' if max_step else ''}", "meas tran crest max v(g) from=34n to=40n", "echo \"crest_v = $&crest\"",
-            "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
+def settle_then_cap(step, stop, cap_from):
+    """Control lines for one transient to stop whose step is capped at step only from cap_from on.
+
+    Before cap_from the step is set by the truncation error alone (nostepsizelimit). The run pauses
+    there and resumes with the cap, because resume takes the step limit afresh. stop may be a
+    control expression such as $&stop.
+    """
+    return ["set nostepsizelimit", f"stop when time > {cap_from}", f"tran {step} {stop}",
+            "unset nostepsizelimit", "delete all", "resume"]
+
+
+def park_at_crest(max_step=None, by_alter=False):
+    """Control lines: G's crest from a short transient, then G held there and the array parked.
+
+    by_alter also sets VPARK, RPARK and VPARKC at once, so the circuit needs no reset before the search.
+    """
+    lines = [f"tran 20p 40n{f' 0 {max_step}' if max_step else ''}", "meas tran crest max v(g) from=34n to=40n",
+             "echo \"crest_v = $&crest\"", "alterparam vpark = $&crest", "alterparam rpark = 1e-3", "alterparam park = 1"]
+    if by_alter:
+        lines += ["alter vpark dc = $&crest", "alter rpark = 1e-3", *supply_variable(), "alter vparkc dc = $supply"]
+    return lines
 
 
 def pattern_sources():
@@ -152,9 +169,10 @@ def search_control(array, flat, select_param="sel{cell}", before_op=(), after_op
     """The FSM's search unrolled into ngspice control lines: MSB first, a bit kept while CAL sits above CALREF.
 
     after_op lines follow every trial's operating point, with {cell} and {bit} filled in. Without
-    select_sources every trial reloads the circuit. With it, the circuit is loaded once, a trial sets the
-    trim sources by alter, and a cell is selected by setting the named sources, {name: (selected, idle)}
-    in units of VDD. The parameters follow by alterparam in both cases, so a later reset keeps the codes.
+    select_sources every trial reloads the circuit. With it, nothing is reloaded: a trial sets the trim
+    sources by alter, and a cell is selected by setting the named sources, {name: (selected, idle)} in
+    units of VDD. The circuit must then already hold the parked state, as park_at_crest(by_alter=True)
+    leaves it. The parameters follow by alterparam in both cases, so a later reset keeps the codes.
     """
     fast = select_sources is not None
 
@@ -170,8 +188,8 @@ def search_control(array, flat, select_param="sel{cell}", before_op=(), after_op
             lines += [f"let level = {levels[0 if chosen else 1]} * $supply", f"alter {name.format(cell=cell)} dc = $&level"]
         return lines
 
-    # the reset applies what the caller set by alterparam before the search
-    lines = ["reset", *supply_variable()] if fast else []
+    # a save list only ends at a reset, and the operating points need nodes that an earlier run left out
+    lines = ["save all", *supply_variable()] if fast else []
     for cell in range(CELLS):
         lines += select(cell, True)
         for bit in range(BITS):

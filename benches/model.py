@@ -20,6 +20,7 @@ SAMPLE_HZ = LO_HZ / 2
 IMAGE_HZ = 437.5e6
 PATTERN = 16e-9                     # one period of 6,2,2,6
 PULSE_POINTS = 128
+PULSE_SLOT = max(slot for slot, owner in enumerate(trim.ORDER) if owner == 0)
 NOISE_CELL = 0
 
 EDGE_OFFSETS = [-150e-12, 0.0, 150e-12]
@@ -41,11 +42,12 @@ def trim_session(folder, header, netlist, flat):
               "HSENSE sense 0 VAMP 1",
               "VNOISE noisein 0 dc 0 ac 1",
               "RNOISE noisein 0 1k"]
-    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest(trim.CREST_STEP)]
+    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest(trim.CREST_STEP, by_alter=True)]
     lines += bench.search_control("xarray", flat, select_sources=trim.SEARCH_SOURCES)
 
     lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
-    lines += trim.charge_run("trimmed")
+    # the pulse is read from cell 0's last slot, which gets the fine step
+    lines += trim.charge_run("trimmed", fine_from=trim.slot_start(PULSE_SLOT))
     lines += ["wrdata pulse.txt i(vamp)"]
 
     # one cell onto OUTP with G held at the crest as DC; KLU must stay off for .noise
@@ -64,9 +66,8 @@ def trim_session(folder, header, netlist, flat):
 def pulse_shape(folder, zero_delay):
     """One period of cell 0's current from its last slot, starting at the zero point."""
     times, current = spectrum.read_table(folder / "pulse.txt")
-    last = max(slot for slot, owner in enumerate(trim.ORDER) if owner == 0)
-    start = trim.slot_start(last) + bench.PERIOD + zero_delay
-    if start + bench.PERIOD > trim.slot_start(last) + trim.SLOT * bench.PERIOD - trim.EDGE:
+    start = trim.slot_start(PULSE_SLOT) + bench.PERIOD + zero_delay
+    if start + bench.PERIOD > trim.slot_start(PULSE_SLOT) + trim.SLOT * bench.PERIOD - trim.EDGE:
         raise bench.BenchError("the pulse runs past the cell's slot")
     _, pulse = spectrum.uniform(times, -current, start, start + bench.PERIOD, PULSE_POINTS)
     return pulse

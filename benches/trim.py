@@ -89,8 +89,14 @@ def deck(header, netlist):
     return lines
 
 
-def charge_run(tag):
-    lines = ["reset", f"tran 20p {slot_start(len(ORDER)):.5g} 0 {CHARGE_STEP}"]
+def charge_run(tag, fine_from=None):
+    """The charge transient; fine_from caps the step at 20 ps from that time on, for a waveform read there."""
+    stop = f"{slot_start(len(ORDER)):.5g}"
+    lines = ["reset", "save i(vamp)"]
+    if fine_from is None:
+        lines.append(f"tran 20p {stop} 0 {CHARGE_STEP}")
+    else:
+        lines += bench.settle_then_cap("20p", stop, f"{fine_from:.5g}")
     for slot, cell in enumerate(ORDER):
         start = slot_start(slot) + bench.PERIOD
         lines.append(f"meas tran q_s{slot} integ i(vamp) from={start:.5g} to={start + bench.PERIOD:.5g}")
@@ -107,9 +113,10 @@ def charge_run(tag):
 def crest_transmit(tag, flat):
     """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN.
 
-    With tx = 1 a cell goes onto OUTP with VSWPD at VDD and VSWNP at -VDD, set by alter without a reload.
+    The circuit must already be in transmit (tx = 1) with G held. A cell then goes onto OUTP with VSWPD
+    at VDD and VSWNP at -VDD, both set by alter, so nothing is reloaded.
     """
-    lines = ["reset", *bench.supply_variable()]
+    lines = ["save all", *bench.supply_variable()]
     for cell in range(bench.CELLS):
         lines += [f"alter vswpd{cell} dc = $supply", f"alter vswnp{cell} dc = -$supply", "op",
                   "let current = -i(vamp)", f"echo \"crest_tx_{tag}_{cell} = $&current\"",
@@ -139,18 +146,20 @@ def main():
     except bench.BenchError as problem:
         sys.exit(f"trim bench: {problem}")
     lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest(CREST_STEP)]
+    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest(CREST_STEP, by_alter=True)]
     lines += bench.search_control("xarray", extracted, after_op=[
         "let current = i(vical)", "echo \"crest_park_c{cell}_b{bit} = $&current\"",
         "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""], select_sources=SEARCH_SOURCES)
-    lines += ["alterparam park = 0", "alterparam tx = 1"]
-    lines += crest_transmit("trimmed", extracted)
-    lines += ["alterparam rpark = 1e12"]
+    # each charge run's reset also sets up the crest operating points after it, where G is held by alter
+    lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
     lines += charge_run("trimmed")
+    lines += ["alterparam rpark = 1e-3", "alter rpark = 1e-3"]
+    lines += crest_transmit("trimmed", extracted)
 
     lines += [f"alterparam t{cell}_{bit} = {int(bit == bench.BITS - 1)}" for cell in range(bench.CELLS) for bit in range(bench.BITS)]
+    lines += ["alterparam rpark = 1e12"]
     lines += charge_run("untrimmed")
-    lines += ["alterparam rpark = 1e-3"]
+    lines += ["alterparam rpark = 1e-3", "alter rpark = 1e-3"]
     lines += crest_transmit("untrimmed", extracted)
     lines += ["quit", ".endc", ".end"]
     try:
