@@ -111,9 +111,12 @@ def edge_deck(header, netlist):
               "VOUTN outn 0 {vdd}"]
     lines += [f"VSEL{cell} sel{cell} 0 0" for cell in range(bench.CELLS)]
     lines += bench.trim_sources()
-    lines += [".control", f"save i(vamp) v(swp{EDGE_CELL}) v(swn{EDGE_CELL})"]
+    # a reset drops the save list, so it is given again before each run
+    saved = f"i(vamp) v(swp{EDGE_CELL}) v(swn{EDGE_CELL})"
+    lines += [".control"]
     for index, offset in enumerate(EDGE_OFFSETS):
-        lines += [f"alterparam shift = {offset:.4g}", "reset", f"tran 20p {EDGE_STOP:.4g} 0 20p", f"wrdata edge{index}.txt i(vamp) v(swp{EDGE_CELL}) v(swn{EDGE_CELL})"]
+        lines += [f"alterparam shift = {offset:.4g}", "reset", f"save {saved}", f"tran 20p {EDGE_STOP:.4g} 0 20p",
+                  f"wrdata edge{index}.txt {saved}"]
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -224,6 +227,7 @@ def image_deck(header, netlist, codes):
         f"let stop = start + {WINDOW_PERIODS * PATTERN:.4g} + 1n",
         "echo \"window_start = $&start\"",
         "alterparam gate_ac = 0", "reset",
+        "save v(rf) v(g) v(xgate.vr) i(vtap)",
         "tran 50p $&stop",
         "wrdata image.txt v(rf) v(g) v(xgate.vr) i(vtap)",
         "quit", ".endc", ".end",
