@@ -27,6 +27,20 @@ def raised_cosine_component(nu):
     return (1 - np.exp(-2j * np.pi * nu)) / (2j * np.pi * nu * (1 - nu ** 2))
 
 
+def one_sample_at_a_time(signal, dither):
+    """The error feedback loop written out sample by sample, as the reference for the vectorised one."""
+    levels, errors, clipped = [], [0.0, 0.0], 0
+    for u, d in zip(signal.tolist(), dither.tolist()):
+        wanted = u + errors[-2]
+        level = math.floor(wanted + d + 0.5)
+        if not 0 <= level <= model.CELLS:
+            clipped += 1
+            level = min(max(level, 0), model.CELLS)
+        errors.append(level - wanted)
+        levels.append(level)
+    return levels, clipped
+
+
 def band_power(frequency, spectrum, start, stop):
     return spectrum[(frequency >= start) & (frequency <= stop)].sum()
 
@@ -123,6 +137,20 @@ class DitherTest(unittest.TestCase):
         full_scale = model.tone_signal(samples, samples // 4 + 101, 0.0, amplitude=model.MID_LEVEL)
         self.assertEqual(model.quantise(inside, dither)[1], 0)
         self.assertGreater(model.quantise(full_scale, dither)[1], 0)
+
+    def test_records_quantised_together(self):
+        # an odd length checks the padding sample, full scale checks that each row keeps its own clips
+        samples = 1001
+        signals = np.array([model.tone_signal(samples, 250 + row, 45.0 * row, amplitude=model.MID_LEVEL * 0.9 ** row)
+                            for row in range(3)])
+        dithers = np.array([model.dither(samples, seed=row) for row in range(3)])
+        levels, clipped = model.quantise(signals, dithers)
+        for row in range(3):
+            alone, alone_clipped = model.quantise(signals[row], dithers[row])
+            self.assertTrue(np.array_equal(levels[row], alone))
+            self.assertEqual(clipped[row], alone_clipped)
+            self.assertEqual((levels[row].tolist(), clipped[row]), one_sample_at_a_time(signals[row], dithers[row]))
+        self.assertGreater(clipped[0], 0)
 
 
 class CellTest(unittest.TestCase):
