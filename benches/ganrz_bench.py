@@ -34,17 +34,6 @@ def lo_source():
     return ["VLO los 0 sin(0 {lo_emf} 500meg 0.5n 0 0)", "RLO los lob 50", "CLO lob lo {lo_dc_block}"]
 
 
-def settle_then_cap(step, stop, cap_from):
-    """Control lines for one transient to stop whose step is capped at step only from cap_from on.
-
-    Before cap_from the step is set by the truncation error alone (nostepsizelimit). The run pauses
-    there and resumes with the cap, because resume takes the step limit afresh. stop may be a
-    control expression such as $&stop.
-    """
-    return ["set nostepsizelimit", f"stop when time > {cap_from}", f"tran {step} {stop}",
-            "unset nostepsizelimit", "delete all", "resume"]
-
-
 def park_at_crest(max_step=None, by_alter=False):
     """Control lines: G's crest from a short transient, then G held there and the array parked.
 

@@ -46,8 +46,8 @@ def trim_session(folder, header, netlist, flat):
     lines += bench.search_control("xarray", flat, select_sources=trim.SEARCH_SOURCES)
 
     lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
-    # the pulse is read from cell 0's last slot, which gets the fine step
-    lines += trim.charge_run("trimmed", fine_from=trim.slot_start(PULSE_SLOT))
+    # the pulse shape is read from this run, so it keeps the 20 ps step
+    lines += trim.charge_run("trimmed", max_step="20p")
     lines += ["wrdata pulse.txt i(vamp)"]
 
     # one cell onto OUTP with G held at the crest as DC; KLU must stay off for .noise

@@ -25,11 +25,10 @@ EDGE = 100e-12
 # taken as a ratio to their mean
 ORDER = [0] + [slot for cell in range(1, bench.CELLS) for slot in (cell, 0)]
 
-# Step limits. The charge windows take the step that the truncation error gives, which puts the points
-# on each pulse; a fixed cap of 67 to 100 ps samples the pulse at a phase that differs from slot to slot
-# and moved single cells by up to 0.17 %. The crest keeps a cap, because max v(g) reads the points.
+# Step limits. Against the 20 ps cap, a 50 ps cap moved G's crest by 0.06 mV and single cells' charge
+# by 0.01 %. The step that the truncation error alone gives moved the charges by up to 3 % at ss.
 CREST_STEP = "50p"
-CHARGE_STEP = "200p"
+CHARGE_STEP = "50p"
 # the search's own selection with tx = 0: VSEL to VDD, and the cell's OUTN switch off
 SEARCH_SOURCES = {"vsel{cell}": (1, 0), "vswnp{cell}": (0, 1)}
 
@@ -89,14 +88,8 @@ def deck(header, netlist):
     return lines
 
 
-def charge_run(tag, fine_from=None):
-    """The charge transient; fine_from caps the step at 20 ps from that time on, for a waveform read there."""
-    stop = f"{slot_start(len(ORDER)):.5g}"
-    lines = ["reset", "save i(vamp)"]
-    if fine_from is None:
-        lines.append(f"tran 20p {stop} 0 {CHARGE_STEP}")
-    else:
-        lines += bench.settle_then_cap("20p", stop, f"{fine_from:.5g}")
+def charge_run(tag, max_step=CHARGE_STEP):
+    lines = ["reset", "save i(vamp)", f"tran 20p {slot_start(len(ORDER)):.5g} 0 {max_step}"]
     for slot, cell in enumerate(ORDER):
         start = slot_start(slot) + bench.PERIOD
         lines.append(f"meas tran q_s{slot} integ i(vamp) from={start:.5g} to={start + bench.PERIOD:.5g}")
