@@ -213,7 +213,7 @@ def quantise(signal, dither_sequence):
 
     # The error fed back is two samples old, so the even and the odd samples form two separate
     # first-order loops, and every loop of every record steps together. An odd record gets one
-    # padding sample at mid level, which can never clip, and loses it again at the end.
+    # padding sample at mid level, which is dropped again at the end.
     def lanes(values, padding):
         padded = np.full((count, 2 * pairs), float(padding))
         padded[:, :samples] = values
@@ -235,8 +235,12 @@ def quantise(signal, dither_sequence):
         np.floor(level, out=level)
         np.minimum(np.maximum(level, 0, out=levels[pair]), CELLS, out=levels[pair])
         np.subtract(levels[pair], wanted, out=error)
-    clipped = ((wanted_levels < 0) | (wanted_levels > CELLS)).sum(axis=(0, 2))
-    levels = levels.transpose(1, 0, 2).reshape(count, 2 * pairs)[:, :samples].astype(int)
+    def records_of(values):
+        return values.transpose(1, 0, 2).reshape(count, 2 * pairs)[:, :samples]
+
+    wanted_levels = records_of(wanted_levels)
+    clipped = ((wanted_levels < 0) | (wanted_levels > CELLS)).sum(axis=1)
+    levels = records_of(levels).astype(int)
     if signal.ndim == 1:
         return levels[0], int(clipped[0])
     return levels, clipped
