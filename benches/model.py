@@ -20,6 +20,7 @@ SAMPLE_HZ = LO_HZ / 2
 IMAGE_HZ = 437.5e6
 PATTERN = 16e-9                     # one period of 6,2,2,6
 PULSE_POINTS = 128
+PULSE_SLOT = max(slot for slot, owner in enumerate(trim.ORDER) if owner == 0)
 NOISE_CELL = 0
 
 EDGE_OFFSETS = [-150e-12, 0.0, 150e-12]
@@ -41,11 +42,12 @@ def trim_session(folder, header, netlist, flat):
               "HSENSE sense 0 VAMP 1",
               "VNOISE noisein 0 dc 0 ac 1",
               "RNOISE noisein 0 1k"]
-    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest()]
-    lines += bench.search_control("xarray", flat)
+    lines += [".control", "save v(g) i(vamp)", *bench.park_at_crest(trim.CREST_STEP, by_alter=True)]
+    lines += bench.search_control("xarray", flat, select_sources=trim.SEARCH_SOURCES)
 
     lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
-    lines += trim.charge_run("trimmed")
+    # the pulse shape is read from this run, so it keeps the 20 ps step
+    lines += trim.charge_run("trimmed", max_step="20p")
     lines += ["wrdata pulse.txt i(vamp)"]
 
     # one cell onto OUTP with G held at the crest as DC; KLU must stay off for .noise
@@ -64,9 +66,8 @@ def trim_session(folder, header, netlist, flat):
 def pulse_shape(folder, zero_delay):
     """One period of cell 0's current from its last slot, starting at the zero point."""
     times, current = spectrum.read_table(folder / "pulse.txt")
-    last = max(slot for slot, owner in enumerate(trim.ORDER) if owner == 0)
-    start = trim.slot_start(last) + bench.PERIOD + zero_delay
-    if start + bench.PERIOD > trim.slot_start(last) + trim.SLOT * bench.PERIOD - trim.EDGE:
+    start = trim.slot_start(PULSE_SLOT) + bench.PERIOD + zero_delay
+    if start + bench.PERIOD > trim.slot_start(PULSE_SLOT) + trim.SLOT * bench.PERIOD - trim.EDGE:
         raise bench.BenchError("the pulse runs past the cell's slot")
     _, pulse = spectrum.uniform(times, -current, start, start + bench.PERIOD, PULSE_POINTS)
     return pulse
@@ -110,9 +111,12 @@ def edge_deck(header, netlist):
               "VOUTN outn 0 {vdd}"]
     lines += [f"VSEL{cell} sel{cell} 0 0" for cell in range(bench.CELLS)]
     lines += bench.trim_sources()
-    lines += [".control", f"save i(vamp) v(swp{EDGE_CELL}) v(swn{EDGE_CELL})"]
+    # a reset drops the save list, so it is given again before each run
+    saved = f"i(vamp) v(swp{EDGE_CELL}) v(swn{EDGE_CELL})"
+    lines += [".control"]
     for index, offset in enumerate(EDGE_OFFSETS):
-        lines += [f"alterparam shift = {offset:.4g}", "reset", f"tran 20p {EDGE_STOP:.4g} 0 20p", f"wrdata edge{index}.txt i(vamp) v(swp{EDGE_CELL}) v(swn{EDGE_CELL})"]
+        lines += [f"alterparam shift = {offset:.4g}", "reset", f"save {saved}", f"tran 20p {EDGE_STOP:.4g} 0 20p",
+                  f"wrdata edge{index}.txt {saved}"]
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -223,6 +227,7 @@ def image_deck(header, netlist, codes):
         f"let stop = start + {WINDOW_PERIODS * PATTERN:.4g} + 1n",
         "echo \"window_start = $&start\"",
         "alterparam gate_ac = 0", "reset",
+        "save v(rf) v(g) v(xgate.vr) i(vtap)",
         "tran 50p $&stop",
         "wrdata image.txt v(rf) v(g) v(xgate.vr) i(vtap)",
         "quit", ".endc", ".end",

@@ -25,6 +25,13 @@ EDGE = 100e-12
 # taken as a ratio to their mean
 ORDER = [0] + [slot for cell in range(1, bench.CELLS) for slot in (cell, 0)]
 
+# Step limits. Against the 20 ps cap, a 50 ps cap moved G's crest by 0.06 mV and single cells' charge
+# by 0.01 %. The step that the truncation error alone gives moved the charges by up to 3 % at ss.
+CREST_STEP = "50p"
+CHARGE_STEP = "50p"
+# the search's own selection with tx = 0: VSEL to VDD, and the cell's OUTN switch off
+SEARCH_SOURCES = {"vsel{cell}": (1, 0), "vswnp{cell}": (0, 1)}
+
 
 def slot_start(slot):
     return FIRST_TROUGH + (SETTLE_PERIODS + SLOT * slot) * bench.PERIOD
@@ -81,8 +88,8 @@ def deck(header, netlist):
     return lines
 
 
-def charge_run(tag):
-    lines = ["reset", f"tran 20p {slot_start(len(ORDER)):.5g}"]
+def charge_run(tag, max_step=CHARGE_STEP):
+    lines = ["reset", "save i(vamp)", f"tran 20p {slot_start(len(ORDER)):.5g} 0 {max_step}"]
     for slot, cell in enumerate(ORDER):
         start = slot_start(slot) + bench.PERIOD
         lines.append(f"meas tran q_s{slot} integ i(vamp) from={start:.5g} to={start + bench.PERIOD:.5g}")
@@ -97,13 +104,17 @@ def charge_run(tag):
 
 
 def crest_transmit(tag, flat):
-    """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN."""
-    lines = []
+    """Every cell's crest current onto OUTP at its present code, G held at the park level, the others on OUTN.
+
+    The circuit must already be in transmit (tx = 1) with G held. A cell then goes onto OUTP with VSWPD
+    at VDD and VSWNP at -VDD, both set by alter, so nothing is reloaded.
+    """
+    lines = ["save all", *bench.supply_variable()]
     for cell in range(bench.CELLS):
-        lines += [f"alterparam on{cell} = 1", "reset", "op",
+        lines += [f"alter vswpd{cell} dc = $supply", f"alter vswnp{cell} dc = -$supply", "op",
                   "let current = -i(vamp)", f"echo \"crest_tx_{tag}_{cell} = $&current\"",
                   f"echo \"n1_tx_{tag}_{cell} = $&v({bench.cell_node('xarray', f'xc{cell}', 'n1', flat)})\"",
-                  f"alterparam on{cell} = 0"]
+                  f"alter vswpd{cell} dc = 0", f"alter vswnp{cell} dc = 0"]
     return lines
 
 
@@ -128,18 +139,20 @@ def main():
     except bench.BenchError as problem:
         sys.exit(f"trim bench: {problem}")
     lines = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest()]
+    lines += [".control", "save v(g) i(vamp) i(vical) i(vicalref)", *bench.park_at_crest(CREST_STEP, by_alter=True)]
     lines += bench.search_control("xarray", extracted, after_op=[
         "let current = i(vical)", "echo \"crest_park_c{cell}_b{bit} = $&current\"",
-        "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""])
-    lines += ["alterparam park = 0", "alterparam tx = 1"]
-    lines += crest_transmit("trimmed", extracted)
-    lines += ["alterparam rpark = 1e12"]
+        "let current = i(vicalref)", "echo \"crest_ref_c{cell}_b{bit} = $&current\""], select_sources=SEARCH_SOURCES)
+    # each charge run's reset also sets up the crest operating points after it, where G is held by alter
+    lines += ["alterparam park = 0", "alterparam tx = 1", "alterparam rpark = 1e12"]
     lines += charge_run("trimmed")
+    lines += ["alterparam rpark = 1e-3", "alter rpark = 1e-3"]
+    lines += crest_transmit("trimmed", extracted)
 
     lines += [f"alterparam t{cell}_{bit} = {int(bit == bench.BITS - 1)}" for cell in range(bench.CELLS) for bit in range(bench.BITS)]
+    lines += ["alterparam rpark = 1e12"]
     lines += charge_run("untrimmed")
-    lines += ["alterparam rpark = 1e-3"]
+    lines += ["alterparam rpark = 1e-3", "alter rpark = 1e-3"]
     lines += crest_transmit("untrimmed", extracted)
     lines += ["quit", ".endc", ".end"]
     try:
