@@ -157,7 +157,7 @@ were found by reading the first circuit's netlists, benches and CI run.
      - serious
      - Extracted trim and system benches measured at tt; ``minutes`` set on the long benches. The
        30-minute aim is still missed (finding 20).
-     - Run times and CI time in the design notes (Run time on the extracted array, Model bench).
+     - Run times and CI time in the design notes (Run time).
    * - 16
      - The image comparison is not like for like: a model without the balun misses by about 0.8 dB,
        G's mean is still settling in a short transient (about 0.5 dB low), and a window that is not
@@ -202,7 +202,7 @@ were found by reading the first circuit's netlists, benches and CI run.
        without mismatch, now merges the extraction's parallel fingers (759 into 150 devices, same
        codes and figures) and took 13.5 to 15 min a corner in CI, inside its budget. The 30-minute
        aim is still missed: CI took 48 min.
-     - Run times and CI time in the design notes (Run time on the extracted array); pending list.
+     - Run times and CI time in the design notes (Run time); pending list.
 
 Review of the headroom and run-time changes
 -------------------------------------------
@@ -243,9 +243,13 @@ the run-time budgets, after the first complete sign-off.
      - At the first budgets the spec check and the model fault came to about 197 minutes of CPU,
        and the fault phase alone kept CI from its 30 minutes on eight cores.
      - serious
-     - Budgets a bench that add up to at most 190 minutes of CPU with every planted fault.
-     - Not met yet: CI's wall time and CPU stand on the pending list (ci-time, model-run-time,
-       fault-model-ci), with the run times of the last CI run in the design notes.
+     - Budgets a bench that add up to at most 190 minutes of CPU with every planted fault. The
+       plain decks run on the array with merged fingers, the trim search no longer reloads the
+       circuit, and the model step is vectorised, each kept only where a before-and-after table
+       shows every figure moving by less than a tenth of its margin.
+     - Not met: CI's CPU, the trim, model and system benches' times and the model fault's place
+       outside CI stand on the pending list, with each bench's time in the CI run and the
+       before-and-after tables in the design notes (Run time).
    * - 24
      - The SNDR budget's terms added up to 54.6 dB, not the 55 dB stretch row.
      - minor

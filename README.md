@@ -29,24 +29,24 @@ transistor runs at each corner and mismatch sample, gives the SNDR and SFDR at t
 
 ## Results
 
-The figures come from the CI run of 2026-12-21 with the shaped dither and the clock gate (`.ci/run` on a
+The figures come from the second CI run of 2026-12-21, at commit eafb810 after the run-time changes (`.ci/run` on a
 clean clone, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`). The unit array is extracted from its layout
 (capacitance only) in every bench that holds it. The drivers, gate network and comparator are
 schematics. The worst corner is named, and the trim bench runs 8 mismatch samples a corner.
 
 | Row | Limit | Figure | Source |
 | --- | --- | --- | --- |
-| charge_match | at most 1 % | 0.399 % (ff); tt 0.346 %, ss 0.382 %; untrimmed up to 1.178 % | trim bench, extracted array |
+| charge_match | at most 1 % | 0.399 % (ff); tt 0.338 %, ss 0.391 %; untrimmed up to 1.189 % | trim bench, extracted array |
 | cal_time | at most 3 us | 2.697 us at tt, ss and ff | system bench, extracted array, FSM codes within 1 LSB of the DC search |
-| edge | at most 0.2 % | 0.030 % (ss); tt 0.007 %, ff 0.017 % | edge bench, extracted array |
+| edge | at most 0.2 % | 0.030 % (ss); tt 0.010 %, ff 0.015 % | edge bench, extracted array |
 | zout | at least 10 kohm | 109.8 kohm (ss, 85 C) | zout bench, extracted array (both configurations) |
 | image_typ | at least -16 dBm | -12.62 dBm (tt) | system bench, extracted array |
 | image | at least -19 dBm | -14.05 dBm (ff); ss -11.38 dBm | system bench, extracted array |
 | power | at most 10 mW | 7.57 mW (tt); the logic adds 0.027 mW once DONE has risen and 1.80 mW while calibrating (flow estimates) | system bench, extracted array; flow bench |
 | mirror_stability | at least 60 deg | 70.9 deg (tt); ss 72.6, ff 71.1 | mirror bench, extracted array as load |
 | DRC, LVS | clean, match | 0 errors (KLayout and Magic), LVS match | ganrz_array configuration, drawn array |
-| sndr | at least 50 dB | 55.61 dB (ff); tt 55.92, ss 55.77; untrimmed down to 53.98 | model bench, 4 samples a corner, parameters from the extracted array |
-| sfdr | at least 58 dBc | 65.96 dBc (ff); tt 71.23, ss 67.94; untrimmed down to 58.33 | model bench, as above |
+| sndr | at least 50 dB | 55.61 dB (ff); tt 55.92, ss 55.77; untrimmed down to 53.95 | model bench, 4 samples a corner, parameters from the extracted array |
+| sfdr | at least 58 dBc | 65.96 dBc (ff); tt 71.23, ss 67.94; untrimmed down to 58.25 | model bench, as above |
 | sndr_stretch | 55 dB | met at every sample: 55.61 dB (ff sample 2) | model bench (stretch rows gate nothing) |
 | sfdr_stretch | 66 dBc | missed at ff sample 2 by 0.04 dB (65.96 dBc, the trimmed cells' third harmonic); 67.94 dBc and up elsewhere | model bench |
 | image_match | at most 0.5 dB | 0.137 dB (ff); tt 0.120, ss 0.104 | model bench: model against a transistor run with the extracted array |
@@ -63,23 +63,25 @@ calibration found the same codes as the DC search and took 2.697 us.
 Three planted faults were caught in this run: the mirror's bypass capacitor typo by
 mirror_stability, the layout's short trim bit by LVS and the sequencer's reversed comparator sense
 by logic_bench. The fourth, the mirror's output pfet at a tenth of its width (every code 0), runs
-only at a release. After the change to the shaped dither it was checked once with the model bench
-on a patched copy (signoff sim, four samples a corner) and was caught by sfdr only at ss sample 4,
-at 57.80 dBc, with 0.2 dB to spare. In a 48-sample mismatch run of the trim bench on the extracted
-array (outside CI, design notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff).
-The crossed corners are in the design notes too. The last lines of the two configurations were
+only at a release, because its twelve model bench samples would add about 138 minutes of CPU. It was
+checked once more on a patched copy as this run finished (signoff sim of the model bench, twelve
+samples) and was caught by sfdr only at ss sample 4, at 57.80 dBc, with 0.2 dB to spare. In a
+48-sample mismatch run of the trim bench on the extracted array (outside CI, 2026-12-20, design
+notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff). The crossed corners
+are in the design notes too. The last lines of the two configurations were
 
     SIGNOFF PASS ganrz: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS ganrz_array: 6 passed; not applicable: lef, rebuilt, goals
 
-The run took 95.6 minutes (5737 s) against the 30-minute aim, on eight cores with 601 minutes of
-CPU. Every bench ran about twice as long as in the run of 2026-12-20 (48 minutes, 303 minutes of
-CPU), the trim, gate network and restart benches as well, whose circuits did not change. The system bench, which runs without
-mismatch, merges the extraction's parallel fingers and took 30 to 33 minutes a corner, and the
-whole-circuit restart (41 minutes) ran last. The model fault reruns twelve model bench samples, so
-it runs only with `make fault-model` (signoff's `--release`). The CI time, the SFDR stretch row, the
-model bench's run time and the model fault's place outside CI stand on the pending list. The
-datasheet is in `doc/datasheet.md`.
+The run took 80.4 minutes (4825 s) on eight cores with 383 minutes of CPU, against the 30-minute aim
+and the budget of 190 minutes of CPU with every fault (95.6 minutes and 601 minutes of CPU in the run
+before it). The benches without mismatch now run on the array with its parallel fingers merged,
+which leaves the circuit exact and cut the gate network benches from 16 to 3 minutes a corner, and
+the trim search no longer reloads the circuit. The model bench (11 to 15 minutes a sample), the trim
+bench (3 to 4 minutes) and the system bench (29 to 33 minutes a corner) still take most of the CPU,
+and the whole-circuit restart (42 minutes) starts 35 minutes into the run and sets its length. These
+run times, the CI time, the SFDR stretch row and the model fault's place outside CI stand on the
+pending list, and each bench's time is in the design notes. The datasheet is in `doc/datasheet.md`.
 
 ## Use
 
@@ -96,7 +98,8 @@ that failed is on the list in `signoff/pending`. CI (`.ci/run`) runs both comman
 list. Longer runs are make targets outside CI: `make mismatch` (the trim bench with 48 samples a
 corner, statistics into the design notes), `make crossed` (the crossed corners), `make dither` (the
 model's SNDR and SFDR against the dither), `make plots RUN=build/signoff/ganrz` (the datasheet's plots
-from a sign-off run) and `make layout-plot` (the picture above, from the built GDS).
+from a sign-off run), `make runtime RUN=build/signoff/ganrz` (each bench's time a run, from a sign-off
+run's folders) and `make layout-plot` (the picture above, from the built GDS).
 
 | Folder | Contents |
 | --- | --- |

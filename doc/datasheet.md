@@ -73,7 +73,7 @@ mirror and latch, so the comparator's offset becomes a gain error common to all 
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of 2026-12-21 with the shaped dither and the clock gate (`.ci/run`
+Every figure below comes from the second CI run of 2026-12-21, at commit eafb810 (`.ci/run`
 on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`).
 The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, resistors and capacitors high) and ff (1.9 V,
 85 C, low). The unit array is extracted from its layout (capacitance only) in every bench that holds
@@ -83,10 +83,10 @@ it. Where a row has mismatch samples, each column gives the worst of them.
 
 | Parameter | Condition | Limit | tt | ss | ff | Unit | Source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Charge per period, worst cell from the mean, after trim | 8 mismatch samples | at most 1 | 0.346 | 0.382 | 0.399 | % | trim bench, extracted |
-| The same, untrimmed (code 16) | 8 mismatch samples | | 1.094 | 1.178 | 1.083 | % | trim bench, extracted |
+| Charge per period, worst cell from the mean, after trim | 8 mismatch samples | at most 1 | 0.338 | 0.391 | 0.399 | % | trim bench, extracted |
+| The same, untrimmed (code 16) | 8 mismatch samples | | 1.079 | 1.189 | 1.075 | % | trim bench, extracted |
 | Calibration time | reset release to DONE | at most 3 | 2.697 | 2.697 | 2.697 | us | system bench, extracted |
-| Charge change for a data edge ±150 ps about the zero point | one cell | at most 0.2 | 0.007 | 0.030 | 0.017 | % | edge bench, extracted |
+| Charge change for a data edge ±150 ps about the zero point | one cell | at most 0.2 | 0.010 | 0.030 | 0.015 | % | edge bench, extracted |
 | Output impedance of one cell at 437.5 MHz | gate at crest, 85 C | at least 10 | | 109.8 | | kohm | zout bench, extracted |
 | Image power into 50 ohm | 6,2,2,6 pattern after calibration | at least −16 (tt), −19 | −12.62 | −11.38 | −14.05 | dBm | system bench, extracted |
 | Supply power, analog | calibration idle | at most 10 | 7.57 | | | mW | system bench, extracted |
@@ -116,9 +116,9 @@ starting phases, in records of 2^18 samples.
 
 | Corner | SNDR, trimmed | SNDR, untrimmed | SFDR, trimmed | SFDR, untrimmed | Clipped samples | Image error |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 55.92 to 56.04 dB | 54.22 to 55.80 dB | 71.23 to 74.03 dBc | 58.98 to 69.88 dBc | 135 | 0.098 to 0.120 dB |
-| ss | 55.77 to 56.03 dB | 53.98 to 55.77 dB | 67.94 to 74.62 dBc | 58.33 to 69.21 dBc | 135 | 0.084 to 0.104 dB |
-| ff | 55.61 to 56.01 dB | 54.26 to 55.81 dB | 65.96 to 73.96 dBc | 59.12 to 70.12 dBc | 135 | 0.116 to 0.137 dB |
+| tt | 55.92 to 56.04 dB | 54.26 to 55.81 dB | 71.23 to 74.03 dBc | 59.11 to 70.02 dBc | 135 | 0.098 to 0.120 dB |
+| ss | 55.77 to 56.03 dB | 53.95 to 55.76 dB | 67.94 to 74.62 dBc | 58.25 to 69.11 dBc | 135 | 0.084 to 0.104 dB |
+| ff | 55.61 to 56.01 dB | 54.29 to 55.82 dB | 65.96 to 73.96 dBc | 59.19 to 70.19 dBc | 135 | 0.116 to 0.137 dB |
 
 Each range is over the four mismatch samples of the model bench at that corner, on the extracted
 array. The limits are 50 dB SNDR, 58 dBc SFDR and 0.5 dB of image error. The SNDR stretch row
@@ -129,7 +129,7 @@ so on the thermometer path that line is the cells' and not the modulator's. The 
 the modulator's, summed over the 26 records of the tone sweep (about one sample in 50,000).
 
 The untrimmed figures (every cell at code 16) show what the calibration is for: without it the SFDR
-falls to 58.3 dBc in one ss sample, close to the 58 dBc of the specification.
+falls to 58.2 dBc in one ss sample, close to the 58 dBc of the specification.
 
 image_match compares the model with a transistor run of the 6,2,2,6 pattern (array at the found
 codes, drivers, gate network and balun, G settled to within 1 mV of VR, two whole 16 ns periods).
@@ -229,10 +229,13 @@ are not drawn.
 | Item | Figure | Reason |
 | --- | --- | --- |
 | Stretch SFDR, 66 dBc | 65.96 dBc at ff sample 2, 67.94 dBc and up elsewhere | the trimmed cells' third harmonic on the thermometer path |
-| Model bench run time, 2 min a sample | 13.0 to 17.4 min a sample in the CI run of 2026-12-21 | the trim search and both charge transients take about half of it |
-| CI time, 30 min and 190 min of CPU | 95.6 min on eight cores, 601 min of CPU (CI run of 2026-12-21); 48 and 56 min, 303 and 362 min of CPU, on 2026-12-20 | the mismatch benches (trim and model) take more than half of it; a two-core machine would pass the 120-minute stop |
+| Model bench run time, 2 min a sample | 11.4 to 15.4 min a sample (CI run of 2026-12-21, eafb810) | the settled image run and the three edge runs take no coarser step without moving the image |
+| Trim bench run time, 1.5 min a sample | 2.7 to 4.1 min a sample (same run) | the two charge transients at a 50 ps cap |
+| System bench run time, 12 min a corner; whole-circuit restart, 18 min | 28.9 to 32.9 min a corner; 42.1 min (same run) | the clock edges set the step count at trtol 1; device bypass moved a near-tie code |
+| Drivers and flow bench run time, 2 min | 2.0 to 2.1 min; 4.2 min (same run) | the flow's pin access takes about 150 s of CPU |
+| CI time, 30 min and 190 min of CPU | 80.4 min on eight cores, 383 min of CPU without the model fault (same run); 95.6 min and 601 min in the run before | the model, trim and system benches take four fifths of it; a two-core machine would pass the 120-minute stop |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
-| Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take about 48 min; after the dither change it is caught only at ss sample 4, at 57.80 dBc against 58 |
+| Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take 138 min of CPU; on a patched copy on 2026-12-21 it was caught only at ss sample 4, at 57.80 dBc against 58 |
 
 Not built: the drivers, gate network, comparator and logic layout; background recalibration while
 transmitting. Thermal noise is an estimate from `.noise`.

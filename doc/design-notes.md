@@ -204,10 +204,6 @@ either code is a right answer for that cell. At ff, cell 6's second-last trial s
 CALREF, and the FSM took the other branch. An LSB moves CAL by about 18 mV (ff) to 54 mV (ss), by
 the mirror's output resistance, so only a trial this close to a boundary can go either way.
 
-**Run time.** One thread a corner, the three corners side by side on an eight-core machine, with
-trtol 1 and KLU: 643 s at tt, 750 s at ss and 674 s at ff, inside the budget of 15 minutes a
-corner.
-
 **Reset in the middle of the search.** `system.py --restart` (bench `system_restart`) releases
 RST_N at 200 ns as before, pulls it low again at 1.6 us, while cell 3 is searched and G sits
 380 mV above its replica level in park, and releases it at 1.7 us. Extracted array with merged
@@ -216,9 +212,6 @@ as the DC search (22 19 12 21 9 17 14 20), took 2.69741 us from the second relea
 0.015 mV from VR at DONE, with the image at -12.622 dBm. The run took 24 min 14 s, so it runs at tt
 only (rows restart_codes and restart_cal_time). The restart bench covers the gate network's restart
 at every corner.
-
-**CI wall time.** The CI run of 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, eight
-cores) took 876 s, of which 860 s were the spec check, inside the budget of 30 minutes.
 
 ## Unit array layout
 
@@ -443,110 +436,202 @@ that cancels the spread would cost about a quarter of the amplitude and was not 
 amplitude budget guards held at every crossing: the zero region (378 ps and up), the park level and
 the edge row.
 
-## Run time on the extracted array
+## Run time
 
-The extraction has 759 transistors, one a finger, where the schematic had 154 instances, so every
-bench that holds the array runs longer. Times are wall clock, one thread a run.
+CI runs every row at every corner and sample, one thread a run and eight runs at a time, and then
+reruns the row of each planted fault. The plan sets a budget a run for each bench and 190 min of CPU
+for the whole of CI with every fault. We take the time a run from its folder (from the command line's
+file to the newest file it wrote) with `make runtime RUN=build/signoff/ganrz`, and the whole run's CPU
+from `/usr/bin/time -v` around `.ci/run`. The machine's speed alone moves these by a sixth or more
+between runs, and by a factor of two between the CI runs of 2026-12-20 and 2026-12-21.
 
-| Bench, tt | Schematic | Extracted | Conditions |
-| --- | --- | --- | --- |
-| trim, one sample | 45 to 53 s CPU | 3 min 10 s to 4 min 15 s | run by hand from a signoff sim folder, 5 to 7 other runs on the machine |
-| system | 643 s (earlier run); 17 min CPU under load | 36 min 46 s | signoff sim, 5 to 15 other runs on the machine |
-| gatenet, ff | | about 29 min with a 20 ps step cap | signoff sim, loaded machine |
+### Where the time went
 
-In the trim bench the DC search takes about 70 s (72 operating points, each after alterparam and
-reset) and the two charge transients the rest. Neither KLU nor a looser step cap made it faster,
-and ngspice's device bypass changed the charges by 1.4 % without saving time, so none was kept.
+The CI run of 2026-12-21 (commit 120783e) took 95.6 min with 600.8 min of user CPU. Time a run from
+its folders, with what takes it, measured afterwards on copies of its decks with `rusage all`:
 
-**The gate network benches forced 100,000 steps.** The gatenet and restart benches capped the step
-at 20 ps over 2 us. With a 50 ps cap the extracted gatenet bench at ff took 9 min 19 s of CPU
-against 4 min 51 s at 100 ps, and the figures moved by at most 1 mV of LO amplitude, 0.2 % of park
-error and 0.04 mV of unpark error. Both benches now cap the step at 50 ps.
-
-**Merged fingers in the system bench.** The system bench runs without mismatch, so every finger of
-a group that shares its four nets, model and size carries the same current, and the bench writes
-each such group of the extraction as one device with `m` (diffusion areas and perimeters shared out
-evenly, their sums kept). The extracted array's 759 fingers become 150 devices, and the rest of the
-core (the drivers' 304 transistors above all) is left as it is. The mismatch benches (trim, model)
-never merge, because `m` gives a group one draw. The same run at tt before and after (signoff sim
-of the system bench, alone on the machine for the merged run; CI run of 2026-12-20 at commit
-b96f1eb for the other):
-
-| System bench, tt, extracted | Fingers | Merged |
-| --- | --- | --- |
-| codes, cells 0 to 7 | 22 19 12 21 9 17 14 20 | 22 19 12 21 9 17 14 20 |
-| cal_time_us | 2.69741 | 2.69741 |
-| image_dbm | -12.6161 | -12.6167 |
-| power_mw | 7.5647 | 7.5659 |
-| gate_error_mv | 0.0196 | 0.0195 |
-| run time | 44 min under load | 13 min 22 s |
-
-**The comparator bench stepped at 20 ps for 1150 ns.** Without a maximum step ngspice caps the step
-at the print step, so `tran 20p 1150n` took 57,500 steps on a circuit whose G is DC. With a 100 ps cap
-the bench took 90 s at tt (signoff sim, extracted array and schematic comparator, alone), and at
-every corner the figures moved by at most
-0.02 mV of smallest latch input (15.434 against 15.430 mV at tt, 13.245 against 13.227 at ss,
-8.242 against 8.242 at ff) and 0.01 ns of park settling, with no wrong decision.
-
-**CI.** The CI run of 2026-12-20 (`.ci/run` on a clean clone with an empty HOME, eight cores) took
-64 min 19 s, of which the models configuration's spec check was 3795 s and the array's configuration
-about 1 min. A trim run of the mismatch target shared the machine through it (six samples at a time
-for the first 26 minutes, four from the 46th minute), so the figure is high, but the 30-minute aim is
-missed all the same. signoff starts the runs in the order of the rows, so the 24 trim samples come
-before the three system runs, which started 22 minutes in and took 37.5 min (tt), 38 min (ff) and
-about 45 min (ss). The longest bench is the system bench at ss, three times its 15-minute budget.
-`minutes` is 90 on the system bench and 45 on the gatenet and restart benches. The CPU time of the
-whole run was 308 min, so a two-core machine would need over two hours. This stands on the pending
-list.
-
-**CI with merged fingers in the system bench.** The CI run of 2026-12-20 at the commit that added
-the whole-circuit restart (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else
-on the machine) took 48 min 10 s, with 302.5 min of user CPU. The models configuration's spec check
-took 2828 s, the array's configuration under a minute, and both ended SIGNOFF PASS. Every row's
-figure but the system bench's was the same as in the run before, and those moved by 0.0006 dB of
-image and
-0.0012 mW of power. Wall time of each bench's runs, summed over its corners and samples:
-
-| Bench | Runs | Minutes, summed | Each |
-| --- | --- | --- | --- |
-| model | 12 | 92.4 | 6.4 to 8.7 |
-| trim | 24 | 76.6 | 2.8 to 3.5 |
-| system | 3 | 42.7 | 13.5 to 15.0 |
-| gatenet | 3 | 23.4 | 7.3 to 8.1 |
-| restart | 3 | 23.1 | 7.5 to 7.8 |
-| system_restart | 1 | 21.5 | 21.5 |
-| drivers, edge, comparator, flow and the rest | 18 | 24.1 | up to 3.1 |
-
-The system bench is now inside its 15-minute budget. signoff starts the runs in the order of the
-rows, the locked file's first, so the whole-circuit restart started 25 minutes into the spec check,
-behind the model bench's twelve samples, and ran alone for its last nine minutes. The aim of 30
-minutes is
-still missed, and a two-core machine would need about two and a half hours. Both stand on the
-pending list. A second CI run an hour later, with only documents changed, gave every row's figure
-again to the last digit but took 56 min 15 s with 361.7 min of user CPU, the whole-circuit restart
-25.5 min of it, so the machine's speed alone moves the CI time by about a sixth.
-
-**CI with the shaped dither and the clock gate.** The CI run of 2026-12-21 (`.ci/run` on a clean
-clone with an empty HOME, eight cores, nothing else on the machine, timed with `/usr/bin/time -v`)
-took 95.6 min (5737 s) with 600.8 min of user CPU, and both configurations ended SIGNOFF PASS. The
-spec check took 5595 s. Every bench ran about twice as long as in the run of 2026-12-20, the trim,
-gate network and restart benches as well, whose circuits did not change, so the machine's speed
-accounts for most of it. Wall
-time of each bench's runs, from the run folders:
-
-| Bench | Runs | Minutes, summed | Each | 2026-12-20, each |
+| Bench | Runs | Each, min | Budget, min | What takes the time |
 | --- | --- | --- | --- | --- |
-| model | 12 | 177.3 | 13.0 to 17.4 | 6.4 to 8.7 |
-| trim | 24 | 162.6 | 6.2 to 7.6 | 2.8 to 3.5 |
-| system | 3 | 93.3 | 29.9 to 32.8 | 13.5 to 15.0 |
-| gatenet | 3 | 47.9 | 15.3 to 16.4 | 7.3 to 8.1 |
-| restart | 3 | 47.9 | 15.4 to 16.3 | 7.5 to 7.8 |
-| system_restart | 1 | 41.3 | 41.3 | 21.5 |
-| drivers, edge, comparator, flow and the rest | 18 | 49.4 | up to 6.2 | up to 3.1 |
+| model | 12 | 13.0 to 17.4 | 2 | search session 6.0, edge runs 3.6, settled image run 4.8, model 0.4 (mean printed part times) |
+| trim | 24 | 6.2 to 7.6 | 1.5 | two 112 ns charge transients at 20 ps, 3.8; 58 reloads by `reset`, 1.5; crest transient and load, 1.0; 56 operating points, 0.3 (tt sample 1) |
+| system | 3 | 29.9 to 32.8 | 12 | the 3.14 us transient, 78,155 points at trtol 1; the DC search 24 to 31 s |
+| system_restart | 1 | 41.3 | 18 | the same transient over 4.64 us, 116,741 points |
+| gatenet | 3 | 15.3 to 16.4 | 3.5 | 39,250 points at the 50 ps cap, 22.5 ms each, 70 % of it evaluating 793 transistors |
+| restart | 3 | 15.4 to 16.3 | 3.5 | as gatenet, 40,850 points |
+| drivers | 3 | 5.8 to 6.2 | 2 | 10,428 points at the 10 ps cap on the array's 759 fingers |
+| edge | 3 | 5.2 to 5.5 | 2 | three 32 ns runs at the 10 ps cap and reltol 1e-4 |
+| comparator | 3 | 3.2 | 2 | 1150 ns at the 100 ps cap on the parked array |
+| flow | 1 | 4.3 | 2 | OpenROAD's pin access, about 75 s of CPU, once in global and once in detailed routing |
+| mirror, parkloop, zout, logic | 8 | up to 0.4 | 2 | |
 
-The model step of the model bench now takes 21 to 24 s a sample (`model_seconds`), against about
-3 s at 2^15 samples, which is about 4 min of the model bench's 177. The 30-minute aim and the
-190-minute CPU budget are missed by far in this run, and both stand on the pending list.
+Almost every simulation spends three quarters of its time evaluating transistors, and the extracted
+array has 759 of them, one a finger, where the schematic has 154 instances. A Newton iteration costs
+about 6 ms with the array alone and 7.5 ms with the drivers beside it, so the run time follows the
+iteration count. The Icarus program of the FSM and its bridges take under 0.3 % of the system bench.
+
+### Merged fingers in the plain decks
+
+The gatenet, restart, drivers, edge and comparator benches run without mismatch, so every finger of
+a group that shares its four nets, model and size carries the same current, as in the system bench
+since 2026-12-20. `benches/merged_deck.py` now runs each of these decks unchanged on signoff's
+netlist after writing the extracted array's 759 fingers as 150 devices with `m` (diffusion areas and
+perimeters shared out, their sums kept). The matrix falls from 4308 to 1263 equations and a time
+point of the gatenet bench from 22.5 to 4.2 ms. The runner drops the decks' own block netlists,
+renames probes into the array's cells as in the extraction (`xarr.xc2.n1` to `xarr.xc2_n1`), as
+signoff does for a plain deck, refuses a deck that sets a corner parameter, because the corner's
+header now comes first, and fails on any ngspice error or failed measure. The mismatch benches
+(trim, model) never merge, because `m` gives a group one draw.
+
+On the merged circuit KLU saved 15 % of the drivers bench, 3 % of the edge bench and 2 % of the
+gatenet bench, so the drivers, edge and comparator decks take it and the gate network decks keep
+SPARSE. The edge bench's step cap went
+from 10 to 15 ps, which moved the edge figure by 0.003 % at most (a 20 ps cap moved it by 0.012 %
+at ff). A 100 ps cap in the gatenet bench moved the LO amplitude at ff by -1.84 mV, over the
+1.43 mV that a tenth of its margin allows, so it stays at 50 ps.
+
+Before is the CI run of 2026-12-21, after is signoff sim on the same netlists and seeds
+(2026-12-21, other runs on the machine):
+
+| Row, figure | tt | ss | ff | Largest move, allowed |
+| --- | --- | --- | --- | --- |
+| gate_pad_min, V | 0.37773, same | 0.28849, same | 0.47046, same | 0 |
+| gate_lo_amplitude, V | 0.39449, same | 0.39335, same | 0.37434, same | 0, 1.43 mV |
+| gate_zero_region, ps | 402, same | 386, same | 402, same | 0 |
+| park_level, % | 0.173, same | 0.419, same | 1.833, same | 0 |
+| unpark_error, mV | 0.0559, same | 0.4158, same | 0.0578, same | 0 |
+| restart_park_level, % | -0.236, same | 0.547, same | 1.706, same | 0 |
+| driver_rise, ps | 38.1859, same | 50.0367, same | 33.5078, same | 0 |
+| driver_fall, ps | 23.4881, 23.488 | 25.6451, same | 22.1186, same | 0.0001 ps, 7.4 ps |
+| edge, % | 0.00679, 0.00969 | 0.03043, 0.03005 | 0.01717, 0.01476 | 0.0029 %, 0.019 % |
+| comparator_decisions | 0, same | 0, same | 0, same | 0 |
+| smallest latch input, mV | 15.4343, same | 13.2452, 13.2453 | 8.24222, 8.24223 | 0.0001 mV |
+
+| Bench | Before, CI, min a run | After, min a run |
+| --- | --- | --- |
+| gatenet | 15.3 to 16.4 | 2.3 to 2.5 |
+| restart | 15.4 to 16.3 | 2.3 to 2.4 |
+| drivers | 5.8 to 6.2 | 1.8 to 1.9 |
+| edge | 5.2 to 5.5 | 1.3 to 1.6 |
+| comparator | 3.2 | 0.8 |
+
+### The trim search without reloads
+
+A trial of the DC search now sets the trim sources with `alter` (`alter vt3_2 dc = $supply`, where
+the control variable `supply` holds the VDD source's value, because a `let` vector is gone after the
+next analysis) and selects a cell with `alter` on VSEL and VSWNP, while `alterparam` keeps the
+parameters in step so that a later `reset` still holds the codes. G's hold and PARK are set the same
+way after the crest transient, and the crest operating points in transmit follow each charge run.
+The trim bench now resets twice instead of 58 times. Note that a reset also clears the save list:
+the first try of this search had lost v(cal) and v(calref) with the reset and made no decision,
+so the search now saves every node and each charge run saves `i(vamp)` after its reset. Run with the
+old 20 ps crest transient, the new search echoed every trial's N1, margin and decision and every
+crest current of the CI log to the printed digit, so the mismatch draw and the operating points are
+the same.
+
+The crest and charge transients take a 50 ps cap in place of 20 ps. That moved G's crest by 0.06 mV
+(tt) and 0.2 mV (ss), no code at any of the 24 samples, and single cells' charges by at most
+0.01 %. Coarser steps failed: caps of 67 and 100 ps moved single cells by 0.12 and 0.17 % at tt
+sample 1, and the step that the truncation error gives alone read charge_match at 1.2 to 2.8 % at
+ss samples 1 to 3, against 0.3 %. The model bench takes the same search, and its trimmed charge run
+keeps 20 ps, because the pulse shape is read from its points.
+
+Before (CI run of 2026-12-21) and after (signoff sim of the same netlists and seeds, 2026-12-21,
+other runs on the machine), eight samples a corner for the trim bench and four for the model bench:
+
+| Row | Corner | Worst, before | Worst, after | Largest move of a sample, allowed |
+| --- | --- | --- | --- | --- |
+| charge_match, % | tt | 0.34625 | 0.33800 | -0.0113 (sample 4), 0.068 |
+| charge_match, % | ss | 0.38225 | 0.39105 | +0.0111 (sample 4), 0.065 |
+| charge_match, % | ff | 0.39940 | 0.39852 | -0.0050 (sample 4), 0.073 |
+| sndr, sfdr, image_match and both stretch rows | tt, ss, ff | | | 0 at all twelve samples |
+
+Every sample found the CI run's codes, so the model bench's trimmed charge run, edge runs and image
+run are the same simulations as before. Only its untrimmed charges moved (sfdr_untrimmed_db by at
+most 0.14 dB). A trim run now takes 2.1 to 4.3 min and a model run 8.8 to 12.2 min of CPU, against
+6.2 to 7.6 and 13.0 to 17.4 min in CI.
+
+### The model step vectorised
+
+The modulator's fed-back error is two samples old, so the even and the odd samples form two
+separate first-order loops. The model now steps both loops of all 26 records of the tone sweep
+together, looks the sample and edge charges up from tables over the nine levels, and works out the
+pulse's component on the band's bins once a sweep. On the CI parameter file of tt sample 1 sndr,
+sfdr, the untrimmed pair and the clip count are bit-identical, and a test compares the quantiser
+with a sample-by-sample loop over records of odd length with clips. The step takes 10 to 14 s on a
+loaded machine instead of 21 to 24 s.
+
+### The system bench stays as it was
+
+In the system transient about 690 transistors load a 3801-equation matrix for three quarters of the
+time, at 4.3 Newton iterations an accepted point, with one step in five rejected. The clock sets the
+step count: ngspice starts again near 1 ps after each corner of a pulse and climbs for about 400 ps,
+so each clock edge costs about 25 steps, and the 100 ps cap between edges makes only a quarter of
+them. Device bypass (`.option bypass=1`) skips the evaluation of transistors whose terminals have
+not moved and cut the run by 19 to 31 % (tt 30.6 to 22.0 min, ss 32.8 to 26.6 min, ff 30.0
+to 20.8 min, restart 41.3 to 31.7 min, signoff sim with other runs on the machine). It read the
+output current about 1 % high (image +0.08 dB, power +0.08 mW at tt), inside a tenth of those
+margins, but it also moved a calibration decision: cell 5, whose last trial sits at a near tie,
+came out at 16 in place of 17 at tt and in the whole-circuit restart. restart_codes went from 0 to
+1 LSB, its whole margin, so bypass was taken out again. Together with the data pattern held low
+until shortly before DONE the codes had come out as before at every corner, but that was the luck
+of a near tie and not a reason to keep it. The system bench therefore runs as in the CI run of
+2026-12-21, and its budget and the whole-circuit restart's stay missed.
+
+### Tried and not kept
+
+| Trial | Bench | What it did |
+| --- | --- | --- |
+| 100 ps cap on the settled image run | model | image -0.14 dB (a tenth of image_match's margin at ff sample 1 is 0.036 dB) |
+| truncation error alone while G settles, then the cap (`stop when`, `resume`) | model | image -0.28 dB, G 0.64 mV off VR; the edge runs no faster, since reltol 1e-4 sets their step |
+| device bypass | model, trim | G's mean 1.72 mV off VR in the image run, which voids image_match; the trim bench no faster |
+| device bypass | system | a step 30 % faster, but cell 5's near-tie code moved by 1 LSB at tt and in the restart (above) |
+| KLU | trim | slower (99 s against 85 s) |
+| trtol 3 and 1.5 | trim | single cells moved by 0.24 and 0.14 % |
+| xtrtol 2 | system | 19 % fewer iterations, but at ff the FSM's codes came up to 3 LSB from the DC search |
+| Gear integration | system | slower |
+| data pattern held until shortly before DONE | system | 2 % fewer steps in the search, but with bypass the supply ramp took about 5000 more |
+| one thread in the flow | flow | the same CPU (about 300 s), pin access 72 to 81 s each time |
+
+### CI with the run-time changes
+
+The CI run of 2026-12-21 at commit eafb810 (`.ci/run` on a clean clone with an empty HOME, eight
+cores, timed with `/usr/bin/time -v`) took
+80.4 min (4825 s) with 383.2 min of user CPU, against 95.6 min and 600.8 min in the run before it.
+The spec check took 4705 s, and both configurations ended SIGNOFF PASS. Every row's figure but
+charge_match and edge was the same as in the run before to the printed digit, and those two moved as
+in the tables above. Time a run from the run folders (`make runtime`):
+
+| Bench | Runs | Each, min | Summed, min | Budget a run, min | Before, each |
+| --- | --- | --- | --- | --- | --- |
+| model | 12 | 11.4 to 15.4 | 151.1 | 2 | 13.0 to 17.4 |
+| trim | 24 | 2.7 to 4.1 | 72.8 | 1.5 | 6.2 to 7.6 |
+| system | 3 | 28.9 to 32.9 | 92.5 | 12 | 29.9 to 32.8 |
+| system_restart | 1 | 42.1 | 42.1 | 18 | 41.3 |
+| gatenet | 3 | 2.5 to 3.1 | 8.6 | 3.5 | 15.3 to 16.4 |
+| restart | 3 | 2.8 to 3.0 | 8.8 | 3.5 | 15.4 to 16.3 |
+| drivers | 3 | 2.0 to 2.1 | 6.1 | 2 | 5.8 to 6.2 |
+| edge | 3 | 1.5 to 1.6 | 4.5 | 2 | 5.2 to 5.5 |
+| flow | 1 | 4.2 | 4.2 | 2 | 4.3 |
+| comparator | 3 | 0.7 to 0.8 | 2.1 | 2 | 3.2 |
+| parkloop, mirror, zout, logic | 8 | up to 0.4 | 1.5 | 2 | up to 0.4 |
+| all | 64 | | 394.3 | | 619.6 |
+
+Under CI's load of eight runs at a time a run takes longer than alone: the model bench's parts came
+to 4.1 min of search, 3.6 min of edge runs and 4.7 min of settled image run a sample, against 2.7,
+2.4 and 2.9 min at tt in earlier runs with four to six other runs beside them. The whole-circuit
+restart started 35 minutes into the spec check, behind the locked rows' runs, and was the only CI
+run for its last 30 minutes, so it sets the wall time. The check of the model fault below ran beside
+it in those minutes and nothing else shared the machine.
+
+The model fault still runs only at a release. Its check was run once more on a patched copy during
+the restart's last minutes (signoff sim of the model bench, twelve samples, six at a time): it took 9.6 to
+13.6 min a sample, 138 min of CPU in all, and was caught by sfdr only at ss sample 4 (57.80 dBc
+against 58, sndr 53.76 dB there). In CI it would add those 138 minutes of CPU and, two runs at a
+time, about 70 minutes after the spec check, which would take a two-core machine far past its
+120-minute stop. CI's CPU, 383 min without the model fault and about 520 min with it, is still twice
+the 190-minute budget, and the trim, model, system, restart, drivers and flow budgets are missed.
+They stand on the pending list, after the attempts recorded in this section and in the CI runs of
+2026-12-20 and the first of 2026-12-21.
 
 ## Calibration logic timing
 
@@ -728,14 +813,6 @@ about 0.15 dB low.
 charge from OUTP and a falling one adds 1.06 %, and both move by less than 0.01 % across plus or
 minus 150 ps, so the zero region holds. The charge is M2's gate-drain coupling of the switch gate's
 swing, nearly equal and opposite for the two edges, so it acts as a small linear filter on the data.
-
-**Run time.** One sample took 440 to 490 s at tt on the extracted array, two samples side by side
-(search 173 to 183 s, edge 118 to 139 s, image 117 to 190 s, model 2 s), against the budget of 3
-minutes a sample then (2 minutes in the run-time budgets now). The search session alone reaches
-the budget: it keeps the trim bench's 72 operating points and both 112 ns charge transients. The image needs about 300 ns of settling before
-its window. Only the needed vectors are saved, the trim bench's extra crest operating points are
-left out, and the edge run went from five offsets to three. The budget stays missed, on the pending
-list.
 
 **The model's fault.** The circuit fault that the model must catch is the comparator mirror's
 output pfet entered at a tenth of its width. CAL then sits low at every trial, the search drops every
