@@ -447,7 +447,7 @@ between runs, and by a factor of two between the CI runs of 2026-12-20 and 2026-
 
 ### Where the time went
 
-The CI run of 2026-12-21 (commit 120783e) took 95.6 min with 600.8 min of user CPU. Time a run from
+The first CI run of 2026-12-21 (commit 120783e) took 95.6 min with 600.8 min of user CPU. Time a run from
 its folders, with what takes it, measured afterwards on copies of its decks with `rusage all`:
 
 | Bench | Runs | Each, min | Budget, min | What takes the time |
@@ -484,12 +484,11 @@ header now comes first, and fails on any ngspice error or failed measure. The mi
 
 On the merged circuit KLU saved 15 % of the drivers bench, 3 % of the edge bench and 2 % of the
 gatenet bench, so the drivers, edge and comparator decks take it and the gate network decks keep
-SPARSE. The edge bench's step cap went
-from 10 to 15 ps, which moved the edge figure by 0.003 % at most (a 20 ps cap moved it by 0.012 %
-at ff). A 100 ps cap in the gatenet bench moved the LO amplitude at ff by -1.84 mV, over the
+SPARSE. The edge bench's step cap went from 10 to 15 ps, which moved the edge figure by 0.003 % at
+most (a 20 ps cap moved it by 0.012 % at ff). A 100 ps cap in the gatenet bench moved the LO amplitude at ff by -1.84 mV, over the
 1.43 mV that a tenth of its margin allows, so it stays at 50 ps.
 
-Before is the CI run of 2026-12-21, after is signoff sim on the same netlists and seeds
+Before is the first CI run of 2026-12-21, after is signoff sim on the same netlists and seeds
 (2026-12-21, other runs on the machine):
 
 | Row, figure | tt | ss | ff | Largest move, allowed |
@@ -535,7 +534,7 @@ sample 1, and the step that the truncation error gives alone read charge_match a
 ss samples 1 to 3, against 0.3 %. The model bench takes the same search, and its trimmed charge run
 keeps 20 ps, because the pulse shape is read from its points.
 
-Before (CI run of 2026-12-21) and after (signoff sim of the same netlists and seeds, 2026-12-21,
+Before (first CI run of 2026-12-21) and after (signoff sim of the same netlists and seeds, 2026-12-21,
 other runs on the machine), eight samples a corner for the trim bench and four for the model bench:
 
 | Row | Corner | Worst, before | Worst, after | Largest move of a sample, allowed |
@@ -574,8 +573,8 @@ margins, but it also moved a calibration decision: cell 5, whose last trial sits
 came out at 16 in place of 17 at tt and in the whole-circuit restart. restart_codes went from 0 to
 1 LSB, its whole margin, so bypass was taken out again. Together with the data pattern held low
 until shortly before DONE the codes had come out as before at every corner, but that was the luck
-of a near tie and not a reason to keep it. The system bench therefore runs as in the CI run of
-2026-12-21, and its budget and the whole-circuit restart's stay missed.
+of a near tie and not a reason to keep it. The system bench therefore runs as in the first CI run
+of 2026-12-21, and its budget and the whole-circuit restart's stay missed.
 
 ### Tried and not kept
 
@@ -584,7 +583,7 @@ of a near tie and not a reason to keep it. The system bench therefore runs as in
 | 100 ps cap on the settled image run | model | image -0.14 dB (a tenth of image_match's margin at ff sample 1 is 0.036 dB) |
 | truncation error alone while G settles, then the cap (`stop when`, `resume`) | model | image -0.28 dB, G 0.64 mV off VR; the edge runs no faster, since reltol 1e-4 sets their step |
 | device bypass | model, trim | G's mean 1.72 mV off VR in the image run, which voids image_match; the trim bench no faster |
-| device bypass | system | a step 30 % faster, but cell 5's near-tie code moved by 1 LSB at tt and in the restart (above) |
+| device bypass | system | a run 19 to 31 % faster, but cell 5's near-tie code moved by 1 LSB at tt and in the restart (above) |
 | KLU | trim | slower (99 s against 85 s) |
 | trtol 3 and 1.5 | trim | single cells moved by 0.24 and 0.14 % |
 | xtrtol 2 | system | 19 % fewer iterations, but at ff the FSM's codes came up to 3 LSB from the DC search |
@@ -594,9 +593,8 @@ of a near tie and not a reason to keep it. The system bench therefore runs as in
 
 ### CI with the run-time changes
 
-The CI run of 2026-12-21 at commit eafb810 (`.ci/run` on a clean clone with an empty HOME, eight
-cores, timed with `/usr/bin/time -v`) took
-80.4 min (4825 s) with 383.2 min of user CPU, against 95.6 min and 600.8 min in the run before it.
+The second CI run of 2026-12-21, at commit eafb810 (`.ci/run` on a clean clone with an empty
+HOME, eight cores, timed with `/usr/bin/time -v`), took 80.4 min (4825 s) with 383.2 min of user CPU, against 95.6 min and 600.8 min in the run before it.
 The spec check took 4705 s, and both configurations ended SIGNOFF PASS. Every row's figure but
 charge_match and edge was the same as in the run before to the printed digit, and those two moved as
 in the tables above. Time a run from the run folders (`make runtime`):
@@ -624,12 +622,12 @@ run for its last 30 minutes, so it sets the wall time. The check of the model fa
 it in those minutes and nothing else shared the machine.
 
 The model fault still runs only at a release. Its check was run once more on a patched copy during
-the restart's last minutes (signoff sim of the model bench, twelve samples, six at a time): it took 9.6 to
-13.6 min a sample, 138 min of CPU in all, and was caught by sfdr only at ss sample 4 (57.80 dBc
+the restart's last minutes (signoff sim of the model bench, twelve samples, six at a time). It
+took 9.6 to 13.6 min a sample, 138 min of CPU in all, and was caught by sfdr only at ss sample 4 (57.80 dBc
 against 58, sndr 53.76 dB there). In CI it would add those 138 minutes of CPU and, two runs at a
 time, about 70 minutes after the spec check, which would take a two-core machine far past its
 120-minute stop. CI's CPU, 383 min without the model fault and about 520 min with it, is still twice
-the 190-minute budget, and the trim, model, system, restart, drivers and flow budgets are missed.
+the 190-minute budget, and the trim, model, system, whole-circuit restart, drivers and flow budgets are missed.
 They stand on the pending list, after the attempts recorded in this section and in the CI runs of
 2026-12-20 and the first of 2026-12-21.
 
