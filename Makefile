@@ -14,11 +14,16 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-rtl: build/ganrz_cal.vvp
+rtl: build/ganrz_cal.vvp build/ganrz_select_tb.vvp
 
 build/ganrz_cal.vvp: rtl/ganrz_cal_cosim.sv rtl/ganrz_cal.sv rtl/ganrz_clock_gate.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the selector with its testbench, which runs from the project root (vvp build/ganrz_select_tb.vvp)
+build/ganrz_select_tb.vvp: rtl/ganrz_select.sv benches/ganrz_select_tb.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
 
 test: setup
 	python3 -m unittest discover -s tests -t .
