@@ -17,7 +17,8 @@ CELLS = selection.CELLS
 SAMPLE_HZ = 250e6
 SEED = 28
 
-# The selector's reset is released on the second clock after RST_N rises, and D follows LEVEL by one clock.
+# The selector's own reset lets go at the second rising edge after RST_N rises, so its first step is the
+# third edge. D follows LEVEL by one clock.
 SYNC_CLOCKS = 2
 RESET_ROWS = 4
 
