@@ -1,14 +1,16 @@
-# Ganrz calibration logic on sky130hd, for the stock OpenROAD flow
+# Ganrz digital top (sequencer and selector) on sky130hd, for the stock OpenROAD flow
 FLOW_CONFIG_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(abspath $(FLOW_CONFIG_DIR)/..)
 SKY130_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = ganrz_cal
-export DESIGN_NICKNAME = ganrz_cal
+export DESIGN_NAME = ganrz_digital
+export DESIGN_NICKNAME = ganrz_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_clock_gate.sv $(PROJECT_DIR)/rtl/ganrz_cal.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/ganrz_clock_gate.sv $(PROJECT_DIR)/rtl/ganrz_cal.sv \
+    $(PROJECT_DIR)/rtl/ganrz_select.sv $(PROJECT_DIR)/rtl/ganrz_digital.sv
 export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
+export PRE_FLOORPLAN_TCL = $(FLOW_CONFIG_DIR)/floorplan.tcl
 export SYNTH_HDL_FRONTEND = slang
 
 # repair at both corners
@@ -24,7 +26,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
 
-# Clock tree below the clock gate only. A tree from the port as well put two buffers ahead of the
-# gate and delay buffers on the synchroniser's branch, 0.6 ns more insertion delay on every registered
-# output, which then missed its output delay at the slow corner.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gate.gated_clk
+# Clock tree below the clock gate only. A tree from the port put two buffers ahead of the gate and
+# delay buffers on the synchroniser's branch, 0.6 ns more insertion delay on every registered output,
+# which then missed its output delay at the slow corner. The selector's flip-flops hang off one clock
+# buffer without a tree: a tree of two levels there put 0.9 ns of insertion delay on them at the slow
+# corner, and the hold buffers that this then needed on LEVEL cost setup slack.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets sequencer.clock_gate.gated_clk

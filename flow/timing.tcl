@@ -1,4 +1,4 @@
-# Routed ganrz_cal at one Liberty corner, with the flow's extraction
+# Routed ganrz_digital at one Liberty corner, with the flow's extraction
 foreach name {TIMING_CORNER TIMING_LIB TIMING_DB TIMING_SPEF TIMING_SDC TIMING_REPORTS} {
     if {![info exists ::env($name)]} {
         puts stderr "timing: $name is not set"
@@ -63,7 +63,10 @@ foreach instance [[ord::get_db_block] getInsts] {
         set source [clock_source [$instance findITerm CLK]]
         switch $source {
             gate {incr gated_registers}
-            port {incr free_registers}
+            port {
+                incr free_registers
+                puts "timing free_register = [$instance getName]"
+            }
             default {
                 puts stderr "timing: the clock of [$instance getName] comes from a $source"
                 exit 1
