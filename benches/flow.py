@@ -1,4 +1,4 @@
-"""Flow bench: ganrz_cal through the stock OpenROAD flow on sky130hd, then timed at the slow and fast corners."""
+"""Flow bench: ganrz_digital through the stock OpenROAD flow on sky130hd, then timed at the slow and fast corners."""
 
 import os
 import pathlib
@@ -11,9 +11,19 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
 PLATFORM = "sky130hd"
-DESIGN = "ganrz_cal"
+DESIGN = "ganrz_digital"
 CORES = 2
-FREE_REGISTERS = 2                # the reset synchroniser, on the clock ahead of the gate
+
+# Flip-flops on the free-running clock, by name after the flow. The selector is kept as its own module
+# through synthesis, so its reset synchroniser stays apart from the sequencer's. Flattened, Yosys merged
+# the two identical synchronisers into one pair.
+FREE_GROUPS = {
+    "the sequencer's reset synchroniser": (r"sequencer\.reset_sync\[[01]\]", 2),
+    "the selector's reset synchroniser": (r"selector/reset_sync\[[01]\]", 2),
+    "the selector's pointers and phases": (r"selector/(waiting_)?(pointer\[[0-2]\]|phase)", 8),
+    "the selector's data": (r"selector/d\[[0-7]\]", 8),
+}
+FREE_REGISTERS = sum(count for _, count in FREE_GROUPS.values())
 LIBERTY = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -43,11 +53,32 @@ def drc_count(report):
     return sum(1 for line in report.read_text().splitlines() if line.strip().startswith("violation type"))
 
 
+def free_register_problems(names):
+    """What is wrong with the flip-flops found on the free-running clock, against FREE_GROUPS; empty when nothing."""
+    counts = dict.fromkeys(FREE_GROUPS, 0)
+    problems = []
+    for name in names:
+        plain = name.replace("\\", "")
+        groups = [group for group, (pattern, _) in FREE_GROUPS.items() if re.match(rf"{pattern}\$", plain)]
+        if groups:
+            counts[groups[0]] += 1
+        else:
+            problems.append(f"{plain} is on the clock port")
+    for group, (_, count) in FREE_GROUPS.items():
+        if counts[group] != count:
+            problems.append(f"{counts[group]} flip-flops of {group} on the clock port, against {count}")
+    return problems
+
+
+def liberty(corner):
+    return str(pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / LIBERTY[corner])
+
+
 def time_corner(corner, results, work):
     """One openroad session with only this corner's Liberty loaded, on the routed design and its extraction."""
     env = dict(os.environ,
                TIMING_CORNER=corner,
-               TIMING_LIB=str(pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / LIBERTY[corner]),
+               TIMING_LIB=liberty(corner),
                TIMING_DB=str(results / "6_final.odb"),
                TIMING_SPEF=str(results / "6_final.spef"),
                TIMING_SDC=str(FLOW_DIR / "constraint.sdc"),
@@ -65,63 +96,45 @@ def time_corner(corner, results, work):
     if len(area) != 1:
         raise FlowError(f"no design area in the {corner} timing log")
     figures["cell_area_um2"] = float(area[0])
+    figures["free_register_names"] = re.findall(r"^timing free_register = (\S+)$", text, re.M)
     if "Warning: There" in (work / f"check_setup_{corner}.rpt").read_text():
         raise FlowError(f"check_setup is not clean at the {corner} corner, see check_setup_{corner}.rpt")
     return figures
 
 
-IDLE_POWER_TCL = """\
-read_liberty $::env(TIMING_LIB)
-read_db $::env(TIMING_DB)
-read_sdc $::env(TIMING_SDC)
-read_spef $::env(TIMING_SPEF)
-set_propagated_clock [all_clocks]
-
-set_power_activity -input -activity 0 -duty 0.5
-foreach gate [get_cells -hierarchical *] {
-    if {[string match sky130_fd_sc_hd__dlclkp_* [get_property $gate ref_name]]} {
-        set_power_activity -pins [get_pins [get_full_name $gate]/GATE] -activity 0 -duty 0
-    }
-}
-set power [sta::design_power [sta::cmd_scene]]
-
-set running 0
-foreach pin [all_registers -clock_pins] {
-    if {[lindex [get_property $pin activity] 0] > 0} {
-        incr running
-    }
-}
-puts "idle clock_pins_running = $running"
-puts "idle power_w = [lindex $power 3]"
-exit 0
-"""
+POWER_KEYS = ("selector_cells", "selector_area_um2", "idle_clock_pins_running", "idle_w",
+              "thermometer_clock_pins_running", "thermometer_w", "thermometer_selector_w",
+              "shaped_clock_pins_running", "shaped_w", "shaped_selector_w")
 
 
-def idle_power(results, work):
-    """Power estimate at tt after done, with the inputs held and the clock gate's enable low.
+def power_figures(text):
+    """The figures that power.tcl prints, each exactly once."""
+    figures = {}
+    for key in POWER_KEYS:
+        found = re.findall(rf"^power {key} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise FlowError(f"no {key} in power.log")
+        figures[key] = float(found[0])
+    return figures
 
-    A global activity would skip OpenSTA's propagation and give every clock pin the clock's own
-    activity, gated or not, so the activities are propagated from the inputs and the gate's enable.
-    The gated clock then has no activity, and only the gate and the registers ahead of it see the
-    clock. Duty 0.5 stands for inputs held at either level.
-    """
-    script = work / "idle_power.tcl"
-    script.write_text(IDLE_POWER_TCL)
+
+def logic_power(results, work):
+    """Power estimates at tt after calibration, with the clock gate's enable low: every input held, and
+    the selector running in each mode. Only the selector's and the synchronisers' clock pins may switch."""
     env = dict(os.environ,
-               TIMING_LIB=str(pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / LIBERTY["typical"]),
+               TIMING_LIB=liberty("typical"),
                TIMING_DB=str(results / "6_final.odb"),
                TIMING_SPEF=str(results / "6_final.spef"),
                TIMING_SDC=str(FLOW_DIR / "constraint.sdc"))
-    text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], work / "idle_power.log", 600,
+    text = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "power.tcl")], work / "power.log", 600,
                env=env, cwd=work)
-    found = re.findall(r"^idle power_w = (\S+)$", text, re.M)
-    running = re.findall(r"^idle clock_pins_running = (\d+)$", text, re.M)
-    if len(found) != 1 or len(running) != 1:
-        raise FlowError("no idle power in idle_power.log")
-    if int(running[0]) != FREE_REGISTERS:
-        raise FlowError(f"the idle estimate left {running[0]} register clock pins switching, "
-                        f"against {FREE_REGISTERS} ahead of the clock gate")
-    return float(found[0])
+    figures = power_figures(text)
+    for estimate in ("idle", "thermometer", "shaped"):
+        running = figures[f"{estimate}_clock_pins_running"]
+        if running != FREE_REGISTERS:
+            raise FlowError(f"the {estimate} estimate left {running:.0f} register clock pins switching, "
+                            f"against {FREE_REGISTERS} on the free-running clock")
+    return figures
 
 
 def main():
@@ -149,11 +162,14 @@ def main():
         raise FlowError(f"{gating['clock_gates']:.0f} clock gates, {gating['gated_registers']:.0f} registers "
                         f"behind them and {gating['free_registers']:.0f} on the clock port, against one gate "
                         f"and {FREE_REGISTERS} registers on the port")
+    problems = free_register_problems(gating["free_register_names"])
+    if problems:
+        raise FlowError("; ".join(problems))
     slacks = {f"{check}_{corner}_ns": corners[corner][f"{check}_ns"]
               for corner in ("slow", "fast") for check in ("setup", "hold")}
     drc = drc_count(reports / "5_route_drc.rpt")
     antenna = int(corners["slow"]["antenna_nets"])
-    idle_w = idle_power(results, work)
+    power = logic_power(results, work)
 
     for name, value in slacks.items():
         print(f"{name} = {value:.3f}")
@@ -164,8 +180,12 @@ def main():
     print(f"gated_registers = {gating['gated_registers']:.0f}")
     print(f"free_registers = {gating['free_registers']:.0f}")
     print(f"power_running_mw = {1e3 * corners['typical']['power_w']:.3f}")
-    print(f"power_idle_estimate_mw = {1e3 * idle_w:.3f}")
+    print(f"power_idle_estimate_mw = {1e3 * power['idle_w']:.3f}")
+    for mode in ("thermometer", "shaped"):
+        print(f"power_{mode}_mw = {1e3 * power[f'{mode}_w']:.3f}")
+        print(f"selector_power_{mode}_mw = {1e3 * power[f'{mode}_selector_w']:.3f}")
     print(f"cell_area_um2 = {corners['typical']['cell_area_um2']:.0f}")
+    print(f"selector_cell_area_um2 = {power['selector_area_um2']:.0f}")
     print(f"core_area_um2 = {corners['typical']['core_area_um2']:.0f}")
     print(f"flow_minutes = {flow_minutes:.1f}")
 

@@ -14,6 +14,9 @@ spec.loader.exec_module(bench)
 spec = importlib.util.spec_from_file_location("merged_deck", BENCHES / "merged_deck.py")
 merged_deck = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merged_deck)
+spec = importlib.util.spec_from_file_location("flow", BENCHES / "flow.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
 
 
 def devices(text, cell):
@@ -97,6 +100,40 @@ class MergedDeckTest(unittest.TestCase):
         self.assertIn("let n1_v = v(xarr.xc2_n1)", lines)
         self.assertIn("save v(cal) v(calref) v(comp) v(xarr.xc2_n1) i(vddc)", lines)
         self.assertEqual(merged_deck.flat_probes(["let hv = v(xgn.hv)"]), ["let hv = v(xgn.hv)"])
+
+
+class FlowTest(unittest.TestCase):
+    FREE = ["sequencer.reset_sync\\[0\\]$_DFF_PN0_", "sequencer.reset_sync\\[1\\]$_DFF_PN0_",
+            "selector/reset_sync\\[0\\]$_DFF_PN0_", "selector/reset_sync\\[1\\]$_DFF_PN0_",
+            "selector/phase$_DFF_PN0_", "selector/waiting_phase$_DFF_PN0_",
+            *(f"selector/{register}\\[{bit}\\]$_DFF_PN0_" for register in ("pointer", "waiting_pointer")
+              for bit in range(3)),
+            *(f"selector/d\\[{bit}\\]$_DFF_PN0_" for bit in range(8))]
+
+    def test_free_registers_as_designed(self):
+        self.assertEqual(len(self.FREE), flow.FREE_REGISTERS)
+        self.assertEqual(flow.free_register_problems(self.FREE), [])
+
+    def test_merged_synchroniser_is_named(self):
+        problems = flow.free_register_problems(self.FREE[2:])
+        self.assertEqual(problems, ["0 flip-flops of the sequencer's reset synchroniser on the clock port, against 2"])
+
+    def test_stray_register_on_the_port_is_named(self):
+        problems = flow.free_register_problems([*self.FREE, "sequencer.trim_flipped\\[3\\]$_DFFE_PN0P_"])
+        self.assertEqual(problems, ["sequencer.trim_flipped[3]$_DFFE_PN0P_ is on the clock port"])
+
+    def test_power_figures(self):
+        text = "".join(f"power {key} = {index}.5\n" for index, key in enumerate(flow.POWER_KEYS))
+        figures = flow.power_figures("[INFO STA] read\n" + text + "power selector_port_and_clock_buffers = 13\n")
+        self.assertEqual(figures["selector_cells"], 0.5)
+        self.assertEqual(figures["shaped_selector_w"], len(flow.POWER_KEYS) - 0.5)
+
+    def test_missing_or_repeated_power_figure_fails(self):
+        text = "".join(f"power {key} = 1e-4\n" for key in flow.POWER_KEYS)
+        with self.assertRaises(flow.FlowError):
+            flow.power_figures(text.replace("power idle_w = 1e-4\n", ""))
+        with self.assertRaises(flow.FlowError):
+            flow.power_figures(text + "power shaped_w = 2e-4\n")
 
 
 if __name__ == "__main__":
