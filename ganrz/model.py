@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from ganrz.selection import MODES, select, thermometer
 from ganrz.spectrum import MeasurementError
 
 CELLS = 8
@@ -260,33 +261,49 @@ def tone_signal(samples, cycles, phase_deg, amplitude=AMPLITUDE):
 
 # cells
 
-def thermometer(levels):
-    """d_k[n]: level L turns on cells 0 to L-1 (on steers the cell to OUTP)."""
-    return np.arange(CELLS)[None, :] < np.asarray(levels)[:, None]
+# every set of cells as an 8-bit word, cell k at bit k
+CELL_SETS = (np.arange(2 ** CELLS)[:, None] >> np.arange(CELLS)) & 1 == 1
 
 
-def sample_charge(levels, charges):
-    """Differential charge of one LO period in each sample, sum over k of (2 d_k - 1) Q_k."""
+def cell_set(on):
+    """The 8-bit word of the cells on in each sample, an index into CELL_SETS."""
+    on = np.asarray(on, bool)
+    # Packing the flat array is many times faster than packing along the last axis, and with eight
+    # cells a sample it gives exactly one byte a sample.
+    return np.packbits(on.reshape(-1), bitorder="little").reshape(on.shape[:-1])
+
+
+def sample_charge(on, charges):
+    """Differential charge of one LO period in each sample, sum over k of (2 d_k - 1) Q_k.
+
+    on holds d_k[n], the cells on in each sample, as a samples by cells array.
+    """
     charges = np.asarray(charges, float)
-    # one sum for each of the nine levels, looked up for every sample
-    per_level = np.where(thermometer(np.arange(CELLS + 1)), charges, -charges).sum(axis=1)
-    return per_level[np.asarray(levels)]
+    # one sum for each set of cells, looked up for every sample
+    per_set = np.where(CELL_SETS, charges, -charges).sum(axis=1)
+    return per_set[cell_set(on)]
 
 
-def edge_charge(levels, charges, parameters, jitter_s=0.0, rng=None):
-    """Differential charge that the data edges add at the start of each sample; the record wraps round."""
-    levels = np.asarray(levels)
+def edge_fractions(parameters, offset_s=0.0):
+    """Share of a cell's charge per period that its rising and its falling edge add to OUTP, at each edge offset."""
+    rise = np.interp(offset_s, parameters.edge_offset, parameters.rise_fraction)
+    fall = np.interp(offset_s, parameters.edge_offset, parameters.fall_fraction)
+    return rise, fall
+
+
+def edge_charge(on, charges, rise, fall):
+    """Differential charge that the data edges add at the start of each sample; the record wraps round.
+
+    rise and fall come from edge_fractions, for one offset or one for each sample.
+    """
+    on = np.asarray(on, bool)
     charges = np.asarray(charges, float)
 
-    # the charge turned on and off by each pair of levels (previous, present), looked up for every sample
-    previous, present = np.divmod(np.arange((CELLS + 1) ** 2), CELLS + 1)
-    on, before = thermometer(present), thermometer(previous)
-    pair = np.roll(levels, 1) * (CELLS + 1) + levels
-    rising = np.where(on & ~before, charges, 0.0).sum(axis=1)[pair]
-    falling = np.where(before & ~on, charges, 0.0).sum(axis=1)[pair]
-    offset = np.zeros(len(levels)) if not jitter_s else jitter_s * rng.standard_normal(len(levels))
-    rise = np.interp(offset, parameters.edge_offset, parameters.rise_fraction)
-    fall = np.interp(offset, parameters.edge_offset, parameters.fall_fraction)
+    # the charge of the cells that turn on and of those that turn off, looked up for every sample
+    before = np.roll(on, 1, axis=0)
+    per_set = np.where(CELL_SETS, charges, 0.0).sum(axis=1)
+    rising = per_set[cell_set(on & ~before)]
+    falling = per_set[cell_set(before & ~on)]
 
     # the cell's charge is conserved, so whatever OUTP gains at an edge OUTN loses
     return 2 * (rising * rise + falling * fall)
@@ -309,21 +326,28 @@ def band_bins(parameters, periods, low_hz, high_hz):
     return bins, bins / record, record
 
 
-def band_current(period_charge, edges, parameters, low_hz, high_hz, jitter_s=0.0, rng=None, pulse=None):
+def jitter_rotation(periods, low_hz, high_hz, jitter_s, rng):
+    """Each LO period's jitter as a phase factor on its pulse.
+
+    We take the phase at the band centre, because across 4 MHz it changes by less than 1% of an
+    already small term.
+    """
+    shift = jitter_s * rng.standard_normal(periods)
+    return np.exp(-2j * np.pi * 0.5 * (low_hz + high_hz) * shift)
+
+
+def band_current(period_charge, edges, parameters, low_hz, high_hz, rotation=None, pulse=None):
     """Complex Fourier coefficients (A) of i(OUTP) - i(OUTN) on the record's bins from low to high.
 
     period_charge holds c_m for every LO period, edges the edge charge at the start of every sample.
-    pulse may give pulse_component on those bins, worked out once for records of one length.
+    rotation may give jitter_rotation for every period, and pulse the pulse_component on the bins,
+    worked out once for records of one length.
     """
     periods = len(period_charge)
     bins, frequency, record = band_bins(parameters, periods, low_hz, high_hz)
-
-    # Each period's jitter moves its pulse in time. We take the phase at the band centre,
-    # because across 4 MHz it changes by less than 1% of an already small term.
     charge = np.asarray(period_charge, complex)
-    if jitter_s:
-        shift = jitter_s * rng.standard_normal(periods)
-        charge = charge * np.exp(-2j * np.pi * 0.5 * (low_hz + high_hz) * shift)
+    if rotation is not None:
+        charge = charge * rotation
 
     # The edges fall on the first period of every sample, so their transform over the periods repeats
     # the transform over the samples.
@@ -354,12 +378,12 @@ def thermal_psd(parameters):
     return CELLS * parameters.noise_duty * parameters.noise_psd
 
 
-def add_thermal_noise(parameters, frequency, current, record, rng):
+def thermal_noise(parameters, bins, record, rng):
     """White noise of the estimated density on each bin; a bin's mean-square is the density times 1/record."""
     if not parameters.noise_psd:
-        return current
+        return np.zeros(bins, complex)
     scale = math.sqrt(thermal_psd(parameters) / record / 4)
-    return current + scale * (rng.standard_normal(len(frequency)) + 1j * rng.standard_normal(len(frequency)))
+    return scale * (rng.standard_normal(bins) + 1j * rng.standard_normal(bins))
 
 
 # measurement
@@ -402,16 +426,42 @@ def input_cycles(offset_hz, samples, sample_hz):
     return samples // 4 + round(offset_hz * samples / sample_hz)
 
 
-def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz=BAND_HALF_WIDTH_HZ, pulse=None):
-    """Output current bins around the band centre for one modulated record, with jitter and noise."""
+def tone_currents(parameters, levels, settings, stream, jitter_s=JITTER_S, span_hz=BAND_HALF_WIDTH_HZ, pulse=None):
+    """Output current bins around the band centre for one modulated record, with jitter and noise, as a
+    (frequency, current) pair for each (mode, charges) in settings.
+
+    The draws come from the stream alone, so every setting sees the same ones, and they are made once.
+    """
     samples = len(levels)
+    periods = samples * parameters.periods_per_sample
     record = samples / parameters.sample_hz
+    low_hz, high_hz = BAND_CENTRE_HZ - span_hz, BAND_CENTRE_HZ + span_hz
+
+    # draws
     jitter_rng, edge_rng, noise_rng = (np.random.default_rng([*stream, part]) for part in range(3))
-    edges = edge_charge(levels, charges, parameters, jitter_s, edge_rng)
-    periods = np.repeat(sample_charge(levels, charges), parameters.periods_per_sample)
-    frequency, current = band_current(periods, edges, parameters, BAND_CENTRE_HZ - span_hz,
-                                      BAND_CENTRE_HZ + span_hz, jitter_s, jitter_rng, pulse)
-    return frequency, add_thermal_noise(parameters, frequency, current, record, noise_rng)
+    offset = np.zeros(samples) if not jitter_s else jitter_s * edge_rng.standard_normal(samples)
+    rise, fall = edge_fractions(parameters, offset)
+    rotation = jitter_rotation(periods, low_hz, high_hz, jitter_s, jitter_rng) if jitter_s else None
+    bins, _, _ = band_bins(parameters, periods, low_hz, high_hz)
+    noise = thermal_noise(parameters, len(bins), record, noise_rng)
+
+    currents, selections = [], {}
+    for mode, charges in settings:
+        if mode not in selections:
+            selections[mode] = select(levels, mode)
+        on = selections[mode]
+        edges = edge_charge(on, charges, rise, fall)
+        period_charge = np.repeat(sample_charge(on, charges), parameters.periods_per_sample)
+        frequency, current = band_current(period_charge, edges, parameters, low_hz, high_hz, rotation, pulse)
+        currents.append((frequency, current + noise))
+    return currents
+
+
+def tone_current(parameters, levels, charges, stream, jitter_s=JITTER_S, span_hz=BAND_HALF_WIDTH_HZ, pulse=None,
+                 mode="thermometer"):
+    """Output current bins around the band centre for one modulated record in one mode."""
+    [(frequency, current)] = tone_currents(parameters, levels, [(mode, charges)], stream, jitter_s, span_hz, pulse)
+    return frequency, current
 
 
 def tone_input(parameters, offset_hz, phase_deg, stream, dither_lsb=DITHER_LSB, kind=DITHER_KIND,
@@ -437,12 +487,12 @@ def sweep_cases(offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG):
 
 
 def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES,
-          offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG, kind=DITHER_KIND):
-    """Worst SNDR and SFDR cases over the tone sweep, one (sndr, sfdr) pair for each set of charges,
-    and the modulator's clipped samples summed over the sweep's records.
+          offsets_hz=OFFSETS_HZ, phases_deg=PHASES_DEG, kind=DITHER_KIND, modes=("thermometer",)):
+    """Worst SNDR and SFDR cases over the tone sweep, one (sndr, sfdr) pair for each selection mode and
+    set of charges (modes outer), and the modulator's clipped samples summed over the sweep's records.
 
     A case is (figure, offset_hz, phase_deg); the input tone sits at f_s/4 + offset and its image
-    at f_LO - f_s/4 - offset. Every charge set sees the same modulator, jitter and noise draws.
+    at f_LO - f_s/4 - offset. Every mode and charge set sees the same modulator, jitter and noise draws.
     """
     cases = sweep_cases(offsets_hz, phases_deg)
     inputs = [tone_input(parameters, offset_hz, phase_deg, [seed, index], dither_lsb, kind, samples)
@@ -454,10 +504,11 @@ def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTE
                                 BAND_CENTRE_HZ - BAND_HALF_WIDTH_HZ, BAND_CENTRE_HZ + BAND_HALF_WIDTH_HZ)
     pulse = pulse_component(parameters, frequency)
 
-    found = [([], []) for _ in charge_sets]
+    settings = list(itertools.product(modes, charge_sets))
+    found = [([], []) for _ in settings]
     for (index, offset_hz, phase_deg), levels, (_, _, tone_hz) in zip(cases, records, inputs):
-        for charges, (sndr, sfdr) in zip(charge_sets, found):
-            frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s, pulse=pulse)
+        currents = tone_currents(parameters, levels, settings, (seed, index), jitter_s, pulse=pulse)
+        for (frequency, current), (sndr, sfdr) in zip(currents, found):
             figure = band_figures(frequency, load_power(parameters, frequency, current), tone_hz)
             sndr.append((figure[0], offset_hz, phase_deg))
             sfdr.append((figure[1], offset_hz, phase_deg))
@@ -465,7 +516,7 @@ def sweep(parameters, charge_sets, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTE
 
 
 def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_LSB, seed=1, span_hz=10e6,
-                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND):
+                    trimmed=True, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND, mode="thermometer"):
     """Spectrum of i(OUTP) - i(OUTN) around 437.5 MHz for one tone, as (frequency in Hz, level in dBc).
 
     A case of the sweep gets the sweep's own draws, so its spectrum is the one that gave the figure.
@@ -475,7 +526,7 @@ def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_
                   if math.isclose(offset, offset_hz, abs_tol=1.0) and phase == phase_deg), 0)
     levels, _, tone_hz = tone_record(parameters, offset_hz, phase_deg, [seed, index], dither_lsb, kind, samples)
     charges = parameters.charge_trimmed if trimmed else parameters.charge_untrimmed
-    frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s, span_hz)
+    frequency, current = tone_current(parameters, levels, charges, (seed, index), jitter_s, span_hz, mode=mode)
     power = np.abs(current) ** 2
     tone = np.argmin(np.abs(frequency - tone_hz))
     return frequency, 10 * np.log10(np.maximum(power / power[tone], 1e-30))
@@ -486,9 +537,9 @@ def output_spectrum(parameters, offset_hz=0.0, phase_deg=0.0, dither_lsb=DITHER_
 def image_current(parameters, charges=None):
     """Fourier coefficient (A, half the peak) of i(OUTP) - i(OUTN) at 437.5 MHz for the 6,2,2,6 pattern."""
     charges = parameters.charge_trimmed if charges is None else np.asarray(charges, float)
-    levels = np.tile(IMAGE_PATTERN, 16)
-    periods = np.repeat(sample_charge(levels, charges), parameters.periods_per_sample)
-    edges = edge_charge(levels, charges, parameters)
+    on = thermometer(np.tile(IMAGE_PATTERN, 16))
+    periods = np.repeat(sample_charge(on, charges), parameters.periods_per_sample)
+    edges = edge_charge(on, charges, *edge_fractions(parameters))
     frequency, current = band_current(periods, edges, parameters, BAND_CENTRE_HZ, BAND_CENTRE_HZ)
     return frequency[0], current[0]
 
@@ -508,28 +559,34 @@ def thermal_snr_db(parameters):
     return 10 * math.log10(signal / (thermal_psd(parameters) * 2 * BAND_HALF_WIDTH_HZ))
 
 
+# name stem of the figures of each selection mode and set of charges
+SETTINGS = {("thermometer", "trimmed"): "", ("thermometer", "untrimmed"): "_untrimmed",
+            ("shaped", "trimmed"): "_shaped", ("shaped", "untrimmed"): "_shaped_untrimmed"}
+
+
 def figures(parameters, dither_lsb=DITHER_LSB, seed=1, jitter_s=JITTER_S, samples=RECORD_SAMPLES, kind=DITHER_KIND):
-    """Every model figure: worst-case SNDR and SFDR trimmed and untrimmed, the modulator's clipped samples
-    over the sweep (one set of records serves both), image level and thermal estimate."""
-    ((trimmed_sndr, trimmed_sfdr), (untrimmed_sndr, untrimmed_sfdr)), clipped = sweep(
-        parameters, [parameters.charge_trimmed, parameters.charge_untrimmed], dither_lsb, seed, jitter_s, samples,
-        kind=kind)
+    """Every model figure: worst-case SNDR and SFDR in both selection modes, trimmed and untrimmed, the
+    modulator's clipped samples over the sweep (one set of records serves all four), image level and
+    thermal estimate."""
+    charge_sets = {"trimmed": parameters.charge_trimmed, "untrimmed": parameters.charge_untrimmed}
+    found, clipped = sweep(parameters, list(charge_sets.values()), dither_lsb, seed, jitter_s, samples, kind=kind,
+                           modes=MODES)
     result = {"image_model_dbm": image_dbm(parameters), "thermal_snr_db": thermal_snr_db(parameters),
               "clipped_samples": clipped}
-    for name, (figure, offset_hz, phase_deg) in (("sndr", trimmed_sndr), ("sfdr", trimmed_sfdr),
-                                                 ("sndr_untrimmed", untrimmed_sndr),
-                                                 ("sfdr_untrimmed", untrimmed_sfdr)):
-        result[f"{name}_db"] = figure
-        result[f"{name}_offset_hz"] = offset_hz
-        result[f"{name}_phase_deg"] = phase_deg
+    for setting, (sndr, sfdr) in zip(itertools.product(MODES, charge_sets), found):
+        stem = SETTINGS[setting]
+        for name, (figure, offset_hz, phase_deg) in ((f"sndr{stem}", sndr), (f"sfdr{stem}", sfdr)):
+            result[f"{name}_db"] = figure
+            result[f"{name}_offset_hz"] = offset_hz
+            result[f"{name}_phase_deg"] = phase_deg
     return result
 
 
-FIGURE_ORDER = ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "clipped_samples", "image_model_dbm",
-                "thermal_snr_db",
-                "sndr_offset_hz", "sndr_phase_deg", "sfdr_offset_hz", "sfdr_phase_deg",
-                "sndr_untrimmed_offset_hz", "sndr_untrimmed_phase_deg",
-                "sfdr_untrimmed_offset_hz", "sfdr_untrimmed_phase_deg")
+FIGURE_ORDER = ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db",
+                "sndr_shaped_db", "sfdr_shaped_db", "sndr_shaped_untrimmed_db", "sfdr_shaped_untrimmed_db",
+                "clipped_samples", "image_model_dbm", "thermal_snr_db",
+                *(f"{name}{stem}_{part}" for stem in SETTINGS.values() for name in ("sndr", "sfdr")
+                  for part in ("offset_hz", "phase_deg")))
 
 
 def main(arguments=None):

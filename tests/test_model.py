@@ -189,7 +189,7 @@ class CellTest(unittest.TestCase):
         charges = np.full(8, 1e-12)
         charges[6] *= 1 + error
         levels = np.tile([7, 6, 4, 2, 1, 2, 4, 6], 8)
-        periods = np.repeat(model.sample_charge(levels, charges), 2)
+        periods = np.repeat(model.sample_charge(model.thermometer(levels), charges), 2)
         frequency, current = model.band_current(periods, np.zeros(len(levels)), parameters, 437.5e6, 468.75e6)
         tone_sum = 12 + 16 * math.cos(math.pi / 4) + 2 * error
         spur_sum = 2 * error
@@ -203,7 +203,7 @@ class CellTest(unittest.TestCase):
         self.assertAlmostEqual(found, expected, delta=0.02)
         self.assertAlmostEqual(expected, -47.2, delta=0.2)
 
-        periods = np.repeat(model.sample_charge(levels, np.full(8, 1e-12)), 2)
+        periods = np.repeat(model.sample_charge(model.thermometer(levels), np.full(8, 1e-12)), 2)
         _, ideal = model.band_current(periods, np.zeros(len(levels)), parameters, 437.5e6, 468.75e6)
         self.assertLess(abs(ideal[0]), 1e-9 * abs(ideal[-1]))
 
@@ -212,7 +212,8 @@ class CellTest(unittest.TestCase):
         # what OUTP gains, so four cells switching move the differential charge by 8% of Q.
         parameters = dataclasses.replace(raised_cosine(), rise_fraction=np.full(3, 0.01),
                                          fall_fraction=np.full(3, -0.01))
-        edges = model.edge_charge(np.array([6, 2, 2, 6]), np.full(8, 1e-12), parameters)
+        edges = model.edge_charge(model.thermometer([6, 2, 2, 6]), np.full(8, 1e-12),
+                                  *model.edge_fractions(parameters))
         self.assertTrue(np.allclose(edges, [0, -0.08e-12, 0, 0.08e-12], rtol=0, atol=1e-20))
 
         nu = 437.5e6 / LO_HZ
@@ -231,8 +232,9 @@ class JitterTest(unittest.TestCase):
         periods = 2 ** 16
         tone_hz = 437.5e6
         charge = np.cos(2 * np.pi * tone_hz / LO_HZ * np.arange(periods))
+        rotation = model.jitter_rotation(periods, 435.5e6, 439.5e6, 1e-12, np.random.default_rng(5))
         frequency, current = model.band_current(charge, np.zeros(periods // 2), parameters, 435.5e6, 439.5e6,
-                                                jitter_s=1e-12, rng=np.random.default_rng(5))
+                                                rotation)
         power = np.abs(current) ** 2
         tone = np.argmin(np.abs(frequency - tone_hz))
         noise = power.sum() - power[tone]
@@ -258,8 +260,7 @@ class ThermalTest(unittest.TestCase):
     def test_added_noise_density(self):
         record = 2 ** 15 / SAMPLE_HZ
         bins = 20000
-        noise = model.add_thermal_noise(self.parameters, np.zeros(bins), np.zeros(bins, complex), record,
-                                        np.random.default_rng(9))
+        noise = model.thermal_noise(self.parameters, bins, record, np.random.default_rng(9))
         density = np.mean(2 * np.abs(noise) ** 2) * record
         self.assertAlmostEqual(density / (8 * 0.25 * 1e-22), 1, delta=0.05)
 
