@@ -311,6 +311,64 @@ class MeasurementTest(unittest.TestCase):
             model.worst([(math.nan, 0.0, 0.0), (55.0, 0.0, 0.0)])
 
 
+class MismatchSpurTest(unittest.TestCase):
+    """One cell 1 % strong and the others equal, ideal parameters, a -3 dBFS tone 325 kHz above f_s/4.
+
+    The noise is the equal cells' in-band power outside the tone, spread evenly over the band's bins.
+    A bin of that noise exceeds ten times its mean with a probability of e^-10, so a line 10 dB above
+    it is a spur, and one below it hides in the noise.
+    """
+
+    samples = 2 ** 17
+    offset_hz = 325e3
+
+    @classmethod
+    def setUpClass(cls):
+        cls.parameters = model.ideal_parameters()
+        cls.levels, _, cls.tone_hz = model.tone_record(cls.parameters, cls.offset_hz, 45.0, [1, 0], samples=cls.samples)
+
+    def currents(self, mode):
+        """The equal cells' current, and the strong cell's own part of the current with it, without jitter."""
+        equal = self.parameters.charge_trimmed
+        strong = equal.copy()
+        strong[5] *= 1.01
+        (frequency, ideal), (_, faulty) = model.tone_currents(self.parameters, self.levels,
+                                                              [(mode, equal), (mode, strong)], (1, 0), jitter_s=0)
+        # the current is linear in the charges, so the difference is the strong cell's error alone
+        return frequency, ideal, faulty - ideal
+
+    def band(self, frequency):
+        """In-band bins other than the tone's, and the tone's bin."""
+        inside = np.abs(frequency - model.BAND_CENTRE_HZ) <= model.BAND_HALF_WIDTH_HZ
+        tone = np.argmin(np.abs(frequency - self.tone_hz))
+        inside[tone] = False
+        return inside, tone
+
+    def noise_per_bin(self, frequency, ideal):
+        inside, _ = self.band(frequency)
+        return (np.abs(ideal[inside]) ** 2).mean()
+
+    def harmonic_image_hz(self, order):
+        cycles = model.input_cycles(self.offset_hz, self.samples, self.parameters.sample_hz)
+        alias = order * cycles % self.samples
+        alias = min(alias, self.samples - alias)
+        return self.parameters.lo_hz - alias * self.parameters.sample_hz / self.samples
+
+    def test_thermometer_spur_above_noise(self):
+        frequency, ideal, error = self.currents("thermometer")
+        noise = self.noise_per_bin(frequency, ideal)
+        harmonics = [np.argmin(np.abs(frequency - self.harmonic_image_hz(order))) for order in (3, 5)]
+        inside, _ = self.band(frequency)
+        self.assertTrue(inside[harmonics].all())
+        self.assertGreater(10 * math.log10((np.abs(error[harmonics]) ** 2).max() / noise), 10)
+
+    def test_shaped_no_spur_above_noise(self):
+        frequency, ideal, error = self.currents("shaped")
+        noise = self.noise_per_bin(frequency, ideal)
+        inside, _ = self.band(frequency)
+        self.assertLess(10 * math.log10((np.abs(error[inside]) ** 2).max() / noise), 0)
+
+
 class ParameterFileTest(unittest.TestCase):
     def test_example_loads(self):
         parameters = model.load_parameters(CASES / "model_example.json")
