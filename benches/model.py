@@ -341,9 +341,11 @@ def main():
     for part, value in seconds.items():
         print(f"{part}_seconds = {value:.1f}")
 
-    for name in ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db", "image_model_dbm"):
+    for name in ("sndr_db", "sfdr_db", "sndr_untrimmed_db", "sfdr_untrimmed_db",
+                 "sndr_shaped_db", "sfdr_shaped_db", "sndr_shaped_untrimmed_db", "sfdr_shaped_untrimmed_db",
+                 "image_model_dbm"):
         print(f"{name} = {figures[name]:.4f}")
-    # samples the modulator clamped, summed over the tone sweep's records, which trimmed and untrimmed share
+    # samples the modulator clamped, summed over the tone sweep's records, which both modes and both charge sets share
     print(f"clipped_samples = {figures['clipped_samples']}")
     print(f"thermal_snr_estimate_db = {figures['thermal_snr_db']:.4f}")
     signed = figures["image_model_dbm"] - image_transistor
