@@ -39,9 +39,8 @@ def save(figure, path, run):
     plt.close(figure)
 
 
-def spectrum_plot(parameters, path, run):
+def spectrum_plot(parameters, found, path, run):
     """The output around 437.5 MHz for the tone of the worst trimmed SFDR."""
-    found = model.figures(parameters)
     figure, axes = plt.subplots(figsize=SIZE, dpi=100)
     frequency, level = model.output_spectrum(parameters, found["sfdr_offset_hz"], found["sfdr_phase_deg"])
     axes.plot(frequency / 1e6, level, color="tab:blue", linewidth=0.5, label="trimmed")
@@ -55,6 +54,36 @@ def spectrum_plot(parameters, path, run):
                    f"SFDR {found['sfdr_db']:.1f} dBc (trimmed)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
+    save(figure, path, run)
+
+
+def modes_plot(parameters, found, path, run):
+    """The output over 40 MHz around 437.5 MHz with thermometer data and with mismatch shaping, trimmed cells,
+    both at the tone of the thermometer path's worst SFDR."""
+    offset_hz, phase_deg = found["sfdr_offset_hz"], found["sfdr_phase_deg"]
+    figure, panes = plt.subplots(2, 1, figsize=(SIZE[0], 4.8), dpi=100, sharex=True, sharey=True)
+    centre = model.BAND_CENTRE_HZ / 1e6
+    half = model.BAND_HALF_WIDTH_HZ / 1e6
+    for pane, mode, stem, colour in zip(panes, model.MODES, ("", "_shaped"), ("tab:blue", "tab:green")):
+        frequency, level = model.output_spectrum(parameters, offset_hz, phase_deg, span_hz=20e6, mode=mode)
+        pane.plot(frequency / 1e6, level, color=colour, linewidth=0.3)
+        pane.axvspan(centre - half, centre + half, color="tab:orange", alpha=0.1)
+
+        # largest in-band line other than the tone
+        inside = np.abs(frequency - model.BAND_CENTRE_HZ) <= model.BAND_HALF_WIDTH_HZ
+        inside[np.argmax(level)] = False
+        line = np.flatnonzero(inside)[np.argmax(level[inside])]
+        pane.plot(frequency[line] / 1e6, level[line] + 4, "v", color="black", markersize=4)
+        pane.annotate(f"{level[line]:.1f} dBc", (frequency[line] / 1e6, level[line] + 8), fontsize=7,
+                      ha="right", va="bottom")
+        pane.set_title(f"{mode}: worst SNDR {found[f'sndr{stem}_db']:.1f} dB, "
+                       f"worst SFDR {found[f'sfdr{stem}_db']:.1f} dBc", fontsize=9)
+        pane.set_ylabel("dBc")
+        pane.set_ylim(-130, 5)
+        pane.grid(True, linewidth=0.3)
+    panes[-1].set_xlabel("frequency (MHz), 4 MHz band shaded")
+    figure.suptitle(f"Model, {parameters.corner} sample {parameters.seed}, trimmed cells, "
+                    f"input tone at f_s/4 {offset_hz / 1e6:+.3f} MHz, {phase_deg:g} deg", fontsize=9)
     save(figure, path, run)
 
 
@@ -103,8 +132,16 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         files = parameter_files(options.run)
-        first = files.get(("tt", 1)) or next(iter(files.values()))
-        spectrum_plot(model.load_parameters(first), options.out / "model_spectrum.png", options.run)
+        samples = {key: model.load_parameters(file) for key, file in files.items()}
+        # every sample's figures, about 20 s each, because the worst one is needed
+        found = {key: model.figures(parameters) for key, parameters in samples.items()}
+        first = ("tt", 1) if ("tt", 1) in samples else next(iter(samples))
+        spectrum_plot(samples[first], found[first], options.out / "model_spectrum.png", options.run)
+
+        # the sample with the lowest trimmed SFDR on the thermometer path, where the selection mode changes most
+        worst = min(found, key=lambda key: found[key]["sfdr_db"])
+        modes_plot(samples[worst], found[worst], options.out / "model_spectrum_modes.png", options.run)
+
         charge_plot(files, options.out / "charge_error.png", options.run)
         edge_plot(files, options.out / "edge_curve.png", options.run)
     except (PlotError, model.ParameterError, cells.MatchingError) as problem:
