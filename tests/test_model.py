@@ -189,7 +189,7 @@ class CellTest(unittest.TestCase):
         charges = np.full(8, 1e-12)
         charges[6] *= 1 + error
         levels = np.tile([7, 6, 4, 2, 1, 2, 4, 6], 8)
-        periods = np.repeat(model.sample_charge(levels, charges), 2)
+        periods = np.repeat(model.sample_charge(model.thermometer(levels), charges), 2)
         frequency, current = model.band_current(periods, np.zeros(len(levels)), parameters, 437.5e6, 468.75e6)
         tone_sum = 12 + 16 * math.cos(math.pi / 4) + 2 * error
         spur_sum = 2 * error
@@ -203,7 +203,7 @@ class CellTest(unittest.TestCase):
         self.assertAlmostEqual(found, expected, delta=0.02)
         self.assertAlmostEqual(expected, -47.2, delta=0.2)
 
-        periods = np.repeat(model.sample_charge(levels, np.full(8, 1e-12)), 2)
+        periods = np.repeat(model.sample_charge(model.thermometer(levels), np.full(8, 1e-12)), 2)
         _, ideal = model.band_current(periods, np.zeros(len(levels)), parameters, 437.5e6, 468.75e6)
         self.assertLess(abs(ideal[0]), 1e-9 * abs(ideal[-1]))
 
@@ -212,7 +212,8 @@ class CellTest(unittest.TestCase):
         # what OUTP gains, so four cells switching move the differential charge by 8% of Q.
         parameters = dataclasses.replace(raised_cosine(), rise_fraction=np.full(3, 0.01),
                                          fall_fraction=np.full(3, -0.01))
-        edges = model.edge_charge(np.array([6, 2, 2, 6]), np.full(8, 1e-12), parameters)
+        edges = model.edge_charge(model.thermometer([6, 2, 2, 6]), np.full(8, 1e-12),
+                                  *model.edge_fractions(parameters))
         self.assertTrue(np.allclose(edges, [0, -0.08e-12, 0, 0.08e-12], rtol=0, atol=1e-20))
 
         nu = 437.5e6 / LO_HZ
@@ -231,8 +232,9 @@ class JitterTest(unittest.TestCase):
         periods = 2 ** 16
         tone_hz = 437.5e6
         charge = np.cos(2 * np.pi * tone_hz / LO_HZ * np.arange(periods))
+        rotation = model.jitter_rotation(periods, 435.5e6, 439.5e6, 1e-12, np.random.default_rng(5))
         frequency, current = model.band_current(charge, np.zeros(periods // 2), parameters, 435.5e6, 439.5e6,
-                                                jitter_s=1e-12, rng=np.random.default_rng(5))
+                                                rotation)
         power = np.abs(current) ** 2
         tone = np.argmin(np.abs(frequency - tone_hz))
         noise = power.sum() - power[tone]
@@ -258,8 +260,7 @@ class ThermalTest(unittest.TestCase):
     def test_added_noise_density(self):
         record = 2 ** 15 / SAMPLE_HZ
         bins = 20000
-        noise = model.add_thermal_noise(self.parameters, np.zeros(bins), np.zeros(bins, complex), record,
-                                        np.random.default_rng(9))
+        noise = model.thermal_noise(self.parameters, bins, record, np.random.default_rng(9))
         density = np.mean(2 * np.abs(noise) ** 2) * record
         self.assertAlmostEqual(density / (8 * 0.25 * 1e-22), 1, delta=0.05)
 
@@ -308,6 +309,64 @@ class MeasurementTest(unittest.TestCase):
             model.worst([])
         with self.assertRaises(MeasurementError):
             model.worst([(math.nan, 0.0, 0.0), (55.0, 0.0, 0.0)])
+
+
+class MismatchSpurTest(unittest.TestCase):
+    """One cell 1 % strong and the others equal, ideal parameters, a -3 dBFS tone 325 kHz above f_s/4.
+
+    The noise is the equal cells' in-band power outside the tone, spread evenly over the band's bins.
+    A bin of that noise exceeds ten times its mean with a probability of e^-10, so a line 10 dB above
+    it is a spur, and one below it hides in the noise.
+    """
+
+    samples = 2 ** 17
+    offset_hz = 325e3
+
+    @classmethod
+    def setUpClass(cls):
+        cls.parameters = model.ideal_parameters()
+        cls.levels, _, cls.tone_hz = model.tone_record(cls.parameters, cls.offset_hz, 45.0, [1, 0], samples=cls.samples)
+
+    def currents(self, mode):
+        """The equal cells' current, and the strong cell's own part of the current with it, without jitter."""
+        equal = self.parameters.charge_trimmed
+        strong = equal.copy()
+        strong[5] *= 1.01
+        (frequency, ideal), (_, faulty) = model.tone_currents(self.parameters, self.levels,
+                                                              [(mode, equal), (mode, strong)], (1, 0), jitter_s=0)
+        # the current is linear in the charges, so the difference is the strong cell's error alone
+        return frequency, ideal, faulty - ideal
+
+    def band(self, frequency):
+        """In-band bins other than the tone's, and the tone's bin."""
+        inside = np.abs(frequency - model.BAND_CENTRE_HZ) <= model.BAND_HALF_WIDTH_HZ
+        tone = np.argmin(np.abs(frequency - self.tone_hz))
+        inside[tone] = False
+        return inside, tone
+
+    def noise_per_bin(self, frequency, ideal):
+        inside, _ = self.band(frequency)
+        return (np.abs(ideal[inside]) ** 2).mean()
+
+    def harmonic_image_hz(self, order):
+        cycles = model.input_cycles(self.offset_hz, self.samples, self.parameters.sample_hz)
+        alias = order * cycles % self.samples
+        alias = min(alias, self.samples - alias)
+        return self.parameters.lo_hz - alias * self.parameters.sample_hz / self.samples
+
+    def test_thermometer_spur_above_noise(self):
+        frequency, ideal, error = self.currents("thermometer")
+        noise = self.noise_per_bin(frequency, ideal)
+        harmonics = [np.argmin(np.abs(frequency - self.harmonic_image_hz(order))) for order in (3, 5)]
+        inside, _ = self.band(frequency)
+        self.assertTrue(inside[harmonics].all())
+        self.assertGreater(10 * math.log10((np.abs(error[harmonics]) ** 2).max() / noise), 10)
+
+    def test_shaped_no_spur_above_noise(self):
+        frequency, ideal, error = self.currents("shaped")
+        noise = self.noise_per_bin(frequency, ideal)
+        inside, _ = self.band(frequency)
+        self.assertLess(10 * math.log10((np.abs(error[inside]) ** 2).max() / noise), 0)
 
 
 class ParameterFileTest(unittest.TestCase):
