@@ -13,6 +13,11 @@ export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(FLOW_CONFIG_DIR)/floorplan.tcl
 export SYNTH_HDL_FRONTEND = slang
 
+# No full-adder extraction. The kit's fa and ha cells take 0.6 to 1.4 ns at the slow corner, and the
+# extraction also finds them in the selector's place logic, which then missed setup by 1 ns; ABC maps
+# the few three-bit sums better as plain gates.
+export ADDER_MAP_FILE =
+
 # repair at both corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -37,9 +37,18 @@ class ExpectedDataTest(unittest.TestCase):
         rows = sequences.Rows().start().add([3, 5, 2]).finish()
         self.assertEqual(self.expected(rows), [0] * 7 + [0x07, 0x1f, 0x06, 0x00])
 
-    def test_shape_low_gives_thermometer_and_restarts_path_0(self):
+    def test_shape_low_restarts_path_0(self):
         rows = sequences.Rows().start().add([3]).add([6], shape=0).add([2]).finish()
         self.assertEqual(self.expected(rows), [0] * 7 + [0x07, 0x3f, 0x03, 0x00])
+
+    def test_first_shape_low_step_uses_the_state_it_finds(self):
+        # path 0 steps back from pointer 3 over cells 2, 1, 0 and 7, and only then is the state cleared
+        rows = sequences.Rows().start().add([3, 2]).add([4], shape=0).add([1]).finish()
+        self.assertEqual(self.expected(rows), [0] * 7 + [0x07, 0x03, 0x87, 0x01, 0x00])
+
+    def test_steps_with_shape_low_give_thermometer_data(self):
+        rows = sequences.Rows().start(shape=0).add([3, 5, 8, 1], shape=0).finish(shape=0)
+        self.assertEqual(self.expected(rows), [0] * 7 + [0x07, 0x1f, 0xff, 0x01, 0x00])
 
     def test_reset_mid_run_clears_data_at_once_and_restarts(self):
         rows = sequences.Rows().start().add([3, 3]).add([4], reset=0).add([5, 6, 7]).finish()

@@ -57,13 +57,20 @@ def expected_data(rows):
     step = released(reset)
     stepped = np.zeros((len(level), CELLS), bool)
 
-    # thermometer steps clear the state, and so does a reset, so every run of shaped steps starts afresh
-    thermometer = step & (shape == 0)
-    stepped[thermometer] = selection.thermometer(level[thermometer])
-    shaped = step & (shape == 1)
-    edges = np.flatnonzero(np.diff(np.concatenate([[0], shaped.astype(int), [0]])))
-    for first, last in zip(edges[::2], edges[1::2]):
+    # A step with SHAPE low still selects from the state it finds and clears it for the next step, as a
+    # reset does, so every run of steps from a cleared state ends at a SHAPE-low step or at a reset. A
+    # run's first step, from pointer 0 forward, is the thermometer code.
+    ends = step & (shape == 0)
+    first = 0
+    while first < len(step):
+        if not step[first]:
+            first += 1
+            continue
+        last = first + 1
+        while last < len(step) and step[last] and not ends[last - 1]:
+            last += 1
         stepped[first:last] = selection.shaped_by_steps(level[first:last])
+        first = last
 
     data = np.zeros_like(stepped)
     data[1:] = stepped[:-1]
