@@ -281,3 +281,85 @@ the run-time budgets, after the first complete sign-off.
      - minor
      - The criterion is G's mean within 1 mV of VR, about three real time constants.
      - ``model`` bench prints G's mean against VR and gives no image error beyond 1 mV.
+
+Review of the selection mode
+----------------------------
+
+Findings 28 to 34 come from the review of the element selection mode, after the first complete
+sign-off. The reviewer checked the pointer algorithm in Python and the timing against the PDK's
+ss_n40C_1v60 Liberty by hand; no circuit was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - Model and RTL not linked. The first figures for the mode came from a sort-based shaper, and a
+       phase taken from the sample's parity turns each path into data-weighted averaging, which
+       shapes by 1 - z^-2 and peaks at f_s/4.
+     - serious
+     - Each path toggles its own phase; the model's selection is bit-exact with the RTL and the
+       figures come from the pointer algorithm.
+     - ``logic`` bench: the selector's testbench compares D[7:0] with the model's selection on every
+       clock of five recorded sequences (9603 clocks: a tone, random levels, runs of 0 and 8, resets
+       in the middle of a run, SHAPE toggled), checks exactly L cells on and every cell's alternating
+       partial sums within ±7/8. The planted fault select_phase_parity is caught (compare on 3257
+       clocks, partial sums on 8621). Unit tests: the recordings regenerate from the model, the
+       closed form equals the step form, and each cell's usage error has its notch at f_s/4
+       (about 26.5 dB, against +2.5 to +3 dB for the parity variant).
+   * - 29
+     - Timing. Pointer flop, rotator, complement, path and mode muxes came to 3.6 to 4.1 ns at the
+       slow corner against 3.5 ns.
+     - serious
+     - Planned: a bit-reversed word ahead of the rotator, swapped path registers, SHAPE low holding
+       the state at zero. That selector still missed by 0.247 ns in the flow, on its pointer adder.
+       Built: the pointer held complemented on odd steps so the phase leaves the adder, each cell's
+       place compared with the level, no mode mux, and no full-adder extraction in the flow.
+     - ``flow`` bench, logic_slack with the selector in: 0.038 ns setup at ss_n40C_1v60 and 0.054 ns
+       hold at ff_n40C_1v95 (``signoff sim`` at 84d09f5; the attempts are in the design notes,
+       Element selection).
+   * - 30
+     - Reset. With only the pointers reset, the phases start unknown in Icarus and D is unknown on
+       every clock with SHAPE high.
+     - serious
+     - The reset clears both pointers, both phases and D. The swapped register pair leaves no
+       separate path bit.
+     - ``logic`` bench, the selector's reset sequence run first from power-up with SHAPE high: D is 0
+       in reset and never unknown. A scratch copy without the phase resets failed it.
+   * - 31
+     - Misquoted thermometer figures: 70.6 dBc at every other sample, where the runs give 66.1 dBc at
+       ss sample 4 and 68.6 to 70.7 dBc elsewhere.
+     - minor
+     - Figures restated from the runs, with the trimmed cells' harmonics named as the limit on the
+       thermometer path.
+     - ``model`` bench, sfdr and sfdr_stretch; the limiting line at ff sample 2 in the design notes
+       (Element selection, In the model).
+   * - 32
+     - The trim out of the band. Shaped mismatch lies 40 to 54 dB below the modulator's noise, so the
+       trim does not keep the out-of-band spectrum low, and no figure of the mode depends on it.
+     - minor
+     - The trim serves the thermometer path, where the locked rows and the model's planted fault
+       stay.
+     - ``model`` bench, sndr_shaped, sfdr_shaped and their untrimmed rows, at every corner and sample:
+       56.06 dB and 74.25 to 74.31 dBc trimmed or untrimmed (model on the CI run's parameter files);
+       datasheet spectrum over ±20 MHz in both modes.
+   * - 33
+     - Logic power. About 17 ungated selector flip-flops draw roughly 0.3 mW and the drivers' extra
+       switching about 0.35 mW.
+     - minor
+     - The selector runs on the ungated clock and its power is quoted beside the power row.
+     - ``flow`` bench, the selector's power: 0.449 mW with thermometer data and 0.804 mW with shaping
+       (estimates, tt), more than the 0.3 mW expected. The drivers' extra switching is 0.12 mW
+       between the modes (347 fJ a toggle). The core comes to about 8.10 and 8.57 mW against 10 mW
+       (datasheet, Digital logic).
+   * - 34
+     - Run time. The mode's sweep adds to every model bench sample while the CPU budget is at its cap.
+     - minor
+     - A few seconds a sample.
+     - ``model`` bench's part times: about 6.5 s more a sample (14.7 s to 21 to 22 s for the model
+       part at tt sample 1). The model bench as a whole stays far over its budget (pending list).

@@ -9,6 +9,10 @@ lets the sources stay small and uncascoded at 1.8 V. The unit array is drawn as 
 script and simulated from its extraction. The drivers, gate network and comparator are schematics.
 A Python model with the band-pass modulator that feeds the core, whose parameters come from
 transistor runs at each corner and mismatch sample, gives the SNDR and SFDR at the image.
+A small front-end block, `ganrz_select`, turns the modulator's level into the cells' data, either as
+the thermometer code of the specification (SHAPE low) or with band-pass mismatch shaping (SHAPE
+high), which moves every cell's charge error out of the band so that no in-band figure depends on
+the trim.
 
 ```
                  +------------------+   G    +-------------------------------+  OUTP  +-------+
@@ -18,8 +22,8 @@ transistor runs at each corner and mismatch sample, gives the SNDR and SFDR at t
                  +------------------+        +-------------------------------+        +-------+
                         ^ park controls         ^ SWP/SWN    ^ TRIM, SEL    | CAL, CALREF
   CLK (250 MHz) --+     |                       |            |              v
-  D[7:0] ---------+-----|------------> ganrz_drivers         |       ganrz_comparator
-                  |     |                                    |       (pfet mirror, StrongARM)
+  ganrz_select ---+-----|------------> ganrz_drivers         |       ganrz_comparator
+  ^ LEVEL, SHAPE  |     |   D[7:0]                           |       (pfet mirror, StrongARM)
   RST_N ----------+--> ganrz_cal (FSM, Icarus via d_cosim) --+              |
                         ^                                                   |
                         +---------------------- COMP ----------------------+
@@ -105,7 +109,7 @@ run's folders) and `make layout-plot` (the picture above, from the built GDS).
 | --- | --- |
 | blocks/ | one SPICE subcircuit a block: cell, array, drivers, gate network, comparator, logic, core |
 | layout/ | the array's Magic script and the plot script |
-| rtl/ | the calibration FSM and its d_cosim wrapper |
+| rtl/ | the calibration FSM, its d_cosim wrapper, the element selector and the digital top |
 | benches/ | ngspice decks and the Python command benches |
 | ganrz/ | the model with its modulator, the dither sweep, the datasheet plots, and measurement code (spectrum, worst-cell picker) |
 | flow/ | the logic's configuration for the stock OpenROAD flow, its constraints and timing script |

@@ -10,7 +10,11 @@ FSM trims each cell's 5-bit gate width against a reference cell, which lets the 
 and uncascoded.
 
 The data come from a nine-level band-pass modulator (NTF 1 + z^-2) outside the core, and the
-core's main figure is the SNDR in 4 MHz around 437.5 MHz.
+core's main figure is the SNDR in 4 MHz around 437.5 MHz. A small front-end block, `ganrz_select`,
+turns the modulator's level into the eight cells' data. With SHAPE low it sends thermometer data, as
+the specification has it. With SHAPE high it selects the cells with band-pass mismatch shaping, which
+moves every cell's charge error out of the band, so that no in-band figure depends on how well the
+trim landed.
 
 ```
                  +------------------+   G    +-------------------------------+  OUTP  +-------+
@@ -20,8 +24,8 @@ core's main figure is the SNDR in 4 MHz around 437.5 MHz.
                  +------------------+        +-------------------------------+        +-------+
                         ^ park controls         ^ SWP/SWN    ^ TRIM, SEL    | CAL, CALREF
   CLK (250 MHz) --+     |                       |            |              v
-  D[7:0] ---------+-----|------------> ganrz_drivers         |       ganrz_comparator
-                  |     |                                    |       (pfet mirror, StrongARM)
+  ganrz_select ---+-----|------------> ganrz_drivers         |       ganrz_comparator
+  ^ LEVEL, SHAPE  |     |   D[7:0]                           |       (pfet mirror, StrongARM)
   RST_N ----------+--> ganrz_cal (FSM) ----------------------+              |
                         ^                                                   |
                         +---------------------- COMP ----------------------+
@@ -34,7 +38,9 @@ core's main figure is the SNDR in 4 MHz around 437.5 MHz.
 | VDD, VSS | supply | 1.7 to 1.9 V, one supply for every block |
 | CLK | input | 250 MHz data clock, CMOS levels |
 | LO | input | 500 MHz sine, about +3.7 dBm available from a 50 ohm source through a DC block; terminated on chip to VTERM (about VDD/2) |
-| D[7:0] | input | thermometer data, sampled on the rising edge of CLK; D[k] = 1 steers cell k onto OUTP |
+| LEVEL[3:0] | input | modulator level, 0 to 8, sampled on the rising edge of CLK; higher values are taken as 8 |
+| SHAPE | input | static: 0 thermometer data, 1 band-pass mismatch shaping |
+| D[7:0] | internal | the cells' data from `ganrz_select`, one clock after LEVEL; D[k] = 1 steers cell k onto OUTP |
 | RST_N | input | active low; calibration starts at its release |
 | OUTP, OUTN | output | current outputs, into a balun whose centre tap is at VDD |
 | DONE | output | calibration finished and G settled at its DC level |
@@ -90,9 +96,12 @@ it. Where a row has mismatch samples, each column gives the worst of them.
 | Output impedance of one cell at 437.5 MHz | gate at crest, 85 C | at least 10 | | 109.8 | | kohm | zout bench, extracted |
 | Image power into 50 ohm | 6,2,2,6 pattern after calibration | at least −16 (tt), −19 | −12.62 | −11.38 | −14.05 | dBm | system bench, extracted |
 | Supply power, analog | calibration idle | at most 10 | 7.57 | | | mW | system bench, extracted |
-| Supply power, logic | calibration running, 250 MHz | | 1.80 | | | mW | flow bench, OpenROAD estimate, default activity |
-| Supply power, logic | calibration idle, clock gated | | 0.027 | | | mW | flow bench, OpenROAD estimate with the gated clock's activity at zero |
-| Supply power, analog and logic | calibration idle | | 7.60 | | | mW | sum of the system bench and the flow bench's idle estimate |
+| Supply power, logic | calibration running, 250 MHz | | 2.14 | | | mW | flow bench, OpenROAD estimate, default activity |
+| Supply power, logic | calibration idle, inputs held | | 0.275 | | | mW | flow bench, OpenROAD estimate, gated clock at zero activity, selector clocked |
+| Supply power, logic | calibration idle, thermometer data | | 0.476 | | | mW | flow bench, OpenROAD estimate, random levels |
+| Supply power, logic | calibration idle, shaped data | | 0.831 | | | mW | flow bench, OpenROAD estimate, random levels |
+| Supply power, analog and logic | calibration idle, thermometer data, −3 dBFS tone | | 8.10 | | | mW | estimate: system bench, the drivers' extra toggles, flow bench |
+| Supply power, analog and logic | calibration idle, shaped data, −3 dBFS tone | | 8.57 | | | mW | estimate: system bench, the drivers' extra toggles, flow bench |
 | LO amplitude at G | transmit | 0.36 to 0.44 | 0.394 | 0.393 | 0.374 | V | gatenet bench, schematic |
 | Zero region, half-width | G 0.1 V below V_DC | at least 300 | 402 | 386 | 402 | ps | gatenet bench, schematic |
 | Switch gate edge, 20 to 80 % | rise / fall | at most 100 | 38 / 23 | 50 / 26 | 34 / 22 | ps | drivers bench, schematic |
@@ -130,6 +139,38 @@ the modulator's, summed over the 26 records of the tone sweep (about one sample 
 
 The untrimmed figures (every cell at code 16) show what the calibration is for: without it the SFDR
 falls to 58.2 dBc in one ss sample, close to the 58 dBc of the specification.
+
+### Band-pass mismatch shaping
+
+With SHAPE high, `ganrz_select` runs two interleaved pointer shapers, one for the even and one for the
+odd samples. On its own even steps a path turns on the L cells from its pointer onward and moves the
+pointer forward by L, and on its odd steps it turns on the L cells behind the pointer and moves it
+back. Every cell's usage error then alternates in sign about a bounded sum, which shapes it by
+1 + z^-2 with its zero at f_s/4, in the band (the off-chip scheme of the thesis, section 4.2.1,
+Figure 4-2). The model follows the selector bit for bit, on the same records, jitter and noise draws
+as the thermometer figures above.
+
+| Corner | SNDR, trimmed | SNDR, untrimmed | SFDR, trimmed | SFDR, untrimmed |
+| --- | --- | --- | --- | --- |
+| tt | 56.06 dB | 56.06 dB | 74.27 to 74.30 dBc | 74.26 to 74.31 dBc |
+| ss | 56.06 dB | 56.06 dB | 74.27 to 74.29 dBc | 74.25 to 74.31 dBc |
+| ff | 56.06 dB | 56.06 dB | 74.27 to 74.29 dBc | 74.26 to 74.31 dBc |
+
+These come from the model on the twelve parameter files of the CI run of 2026-12-21 at eafb810
+(extracted array), and every SNDR lies between 56.055 and 56.062 dB. The project's rows for the mode
+ask for 55 dB and 66 dBc, trimmed and untrimmed. In this mode the worst line is the modulator's own,
+at the level that equal cells give (74.29 dBc at ff sample 2 and ss sample 4 with equal cells, in the
+same bin), so no figure of the mode depends on the trim. At ff sample 2 the trimmed cells' error,
+which puts a −66.1 dBc third harmonic into the band on thermometer data, leaves no line above
+−119.9 dBc with shaping. Out of the band the output in either mode is the modulator's shaped
+noise, rising to about −60 dBc at ±20 MHz, as the plot below shows.
+
+The mode costs switching. The tone turns 3.99 cells a sample on or off with shaping against 2.60 with
+thermometer data (model's selection, mean of the 26 sweep records), and the drivers and the selector
+draw more (see the power rows). The data edges still fall in the current's zero region, because the
+drivers retime D on CLK, and the model covers their charge through the edge curve in both modes.
+
+![Model output over 40 MHz around 437.5 MHz at ff sample 2, the sample with the lowest thermometer SFDR, trimmed cells, with thermometer data (top) and with band-pass mismatch shaping (bottom), both at the tone of the thermometer path's worst SFDR; model on the parameter files of the CI run of 2026-12-21 at eafb810, extracted array](model_spectrum_modes.png)
 
 image_match compares the model with a transistor run of the 6,2,2,6 pattern (array at the found
 codes, drivers, gate network and balun, G settled to within 1 mV of VR, two whole 16 ns periods).
@@ -179,27 +220,46 @@ cells. Against the −3 dBFS image in 4 MHz this gives an SNR of 87.9 dB at ff, 
 dB at ss (model bench, estimate), far above the
 quantisation and jitter limits.
 
-## Calibration logic
+## Digital logic
 
-The FSM is synthesised and routed with the PDK's stock OpenROAD flow on sky130hd at 250 MHz and
-timed on the routed design at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+The calibration FSM and the element selector go through the PDK's stock OpenROAD flow on sky130hd
+as one top, `ganrz_digital`, at 250 MHz, and are timed on the routed design at ss_n40C_1v60 and
+ff_n40C_1v95 with a 5 % derate. LEVEL and SHAPE have the same input delay as COMP, a quarter of the
+period. The figures come from the flow bench (`signoff sim` at commit 84d09f5, 2026-12-21), and the
+powers are OpenSTA estimates at tt.
 
 | Figure | Value |
 | --- | --- |
-| Setup slack, slow / fast | 0.132 / 1.969 ns |
-| Hold slack, slow / fast | 0.303 / 0.125 ns |
+| Setup slack, slow / fast | 0.038 / 1.958 ns |
+| Hold slack, slow / fast | 0.298 / 0.054 ns |
 | Routing DRC and antenna violations | 0 |
-| Flip-flops | 86, of which 84 behind the clock gate (sky130_fd_sc_hd__dlclkp_1) |
-| Cell area / core area | 4576 / 12162 um² |
-| Power at tt, 250 MHz, calibration running / idle | 1.80 / 0.027 mW (estimates) |
+| Flip-flops | 104: 84 behind the clock gate (sky130_fd_sc_hd__dlclkp_1), 20 on the free-running clock (two reset synchronisers, the selector's pointers, phases and data) |
+| Cell area / core area | 5954 / 15315 um², of which the selector 1342 um² |
+| Power, calibration running / idle with inputs held | 2.14 / 0.275 mW |
+| Power after calibration, thermometer / shaped data | 0.476 / 0.831 mW, of which the selector 0.449 / 0.804 mW |
 
-The self-checking testbench (Icarus) runs eight seeds and a range case, each with a full
-calibration, a second one after a reset at DONE, a reset in the middle of the search and the restart
-after it. It checks every output at every clock, and checks that the outputs hold and the gated clock
-stops after DONE: 0 failures. The clock of everything but the reset synchroniser is gated off once
-DONE rises, so with the analog power of the system bench the core draws 7.60 mW at tt once
-calibration is done (7.57 mW of the system bench and 0.027 mW of the logic, an estimate). The analog
-power during the 2.7 us of calibration is not measured, so no sum is given for it.
+The selector's flip-flops run on the free-running clock, so they draw about 0.25 mW whatever the
+data, and its logic adds the rest. For the data power the level is a random value from 0 to 8 each
+clock, and the selector's register activities are set from the algorithm (half the clocks for every
+pointer, phase and data bit with shaping), because OpenSTA's propagation around its loops gave them
+about one toggle a clock. The worst setup path at the slow corner is LEVEL[3] into the data flip-flops,
+through a hold buffer that the fast corner's zero input delay asks for.
+
+The self-checking testbenches (Icarus) have 0 failures. The sequencer's runs eight seeds and a range
+case, each with a full calibration, a second one after a reset at DONE, a reset in the middle of the
+search and the restart after it, and checks every output at every clock, that the outputs hold and
+that the gated clock stops after DONE. The selector's compares D[7:0] on 9603 clocks of five recorded
+level sequences with the model's selection, checks that exactly L cells are on, that every cell's
+alternating partial sums stay within ±7/8 on each path, and that D is 0 in reset and never unknown.
+
+The clock of everything but the reset synchronisers and the selector is gated off once DONE rises.
+With the analog power of the system bench (7.57 mW on the 6,2,2,6 pattern, 2.0 toggles a sample),
+the drivers' 347 fJ for each further cell toggle (86.8 uW for one toggle a sample) and the logic, the
+core draws about 8.10 mW at tt with thermometer data (2.60 toggles a sample on the −3 dBFS tone) and
+8.57 mW with shaping (3.99 toggles a sample). These are estimates. The energy per toggle comes from a
+copy of the drivers bench's deck at tt with the power measured where every cell toggles each period
+(1.036 mW) and over the bench's 6,2,2,6 window (0.515 mW). The analog power during the 2.7 us of
+calibration is not measured, so no sum is given for it.
 
 ## Layout
 
@@ -223,6 +283,13 @@ are not drawn.
   after DONE.
 - The balun's centre tap at VDD supplies the cells' current.
 - The data must come from a band-pass modulator with its noise notch at f_s/4, with dither as above.
+- Drive LEVEL from the modulator and choose the mode with SHAPE, which is meant to be static: set it
+  with RST_N and leave it. SHAPE high gives band-pass mismatch shaping, whose in-band figures do not
+  depend on the trim. SHAPE low gives the thermometer data of the specification, the mode of the
+  specification's rows, where the trim sets the SFDR. The calibration runs the same way in both
+  modes. If SHAPE is changed while running, the shaping starts from its cleared state at the sample
+  where SHAPE rises, and the sample where it falls still follows the shaped selection before the
+  state clears and thermometer data follow.
 
 ## Not met or not built
 

@@ -714,6 +714,161 @@ has risen: 20 µW in the synchroniser's two flip-flops and 6 µW in the gate's c
 estimates). The clk input net (about 20 fF) is charged to the clock's driver outside the logic and
 is in neither figure. With the 7.57 mW of the system bench the core draws 7.60 mW in transmit.
 
+## Element selection
+
+The second data mode puts a selector, `ganrz_select`, between the modulator's level and the cells'
+D pins. With thermometer data cell k carries the same share of every level, so its trimmed charge
+error comes back as harmonics of the tone, and at the worst mismatch samples those set the SFDR
+(65.96 dBc at ff sample 2). With SHAPE high the selector runs two interleaved first-order shapers,
+path 0 on the even samples and path 1 on the odd ones. Each path keeps a pointer and its own step
+phase, which toggles on that path's steps. On an even step the path turns on the L cells from its
+pointer onward and moves the pointer forward by L, and on an odd step it turns on the L cells behind
+the pointer and moves it back by L. For example, the levels 3, 5, 2, 8 from reset turn on cells 0 to
+2 (path 0), 0 to 4 (path 1), 1 and 2 (path 0, back from pointer 3), then all eight. Every cell's
+usage error then alternates in sign about a sum that stays within ±7/8 of a cell, which is the
+1 + z^-1 shaping at half the rate in each path and 1 + z^-2 at the full rate, with its zero at f_s/4.
+A phase taken from the sample's parity instead would make each path plain data-weighted averaging,
+which shapes by 1 − z^-2 and peaks at f_s/4 (design review, finding 28).
+
+### The selector
+
+D follows LEVEL by one clock, on the free-running clock, and the selector has its own two-flop reset
+synchroniser like the sequencer's. The acting path's pointer and phase sit in one pair of registers
+that swaps with the waiting path's pair every sample, so no path bit is needed, and the reset clears
+both pairs and D. With SHAPE low the state is cleared at every clock, and from a cleared state the
+selection is the thermometer code, so the data need no mode mux. The sample at which SHAPE falls
+still uses the state it finds. We keep a path's pointer complemented while its phase is odd, which
+makes both steps the same update, p' = ~(p + L), and turns the cell at place j of a step into a fixed
+function of pointer and phase (place k − p forward, 6 − k − p backward, cell on when its place lies
+below the level). Levels above 8 turn every cell on and leave the pointer where it is, as 8 does.
+The model does not define them and the recorded sequences do not cover them, because the modulator
+never gives them.
+
+**The first selector missed setup by 0.25 ns at the slow corner.** It rotated the thermometer word
+(bit-reversed on odd steps) by the pointer and updated the pointer with `p ± L`, with SHAPE gating
+the pointer and phase ahead of both. In the flow (flow bench, ss_n40C_1v60, 5 % derate) the worst
+path ran from the phase flip-flop through `shape & phase`, which complemented the level into one
+shared adder, to waiting_pointer[2]: 2.8 ns of logic and −0.247 ns. The phase into the rotator missed
+d[0] to d[3] by up to 0.14 ns. A tighter ABC target, `-noshare` and the flow's repair did not move
+it. Two things were wrong. The adder held the phase, and the stock flow's full-adder extraction mapped
+the sums onto the kit's fa and ha cells, which take 0.6 to 1.4 ns at ss. Runs of the flow bench on
+scratch copies, same flow otherwise:
+
+| Selector | Full-adder extraction | Worst setup slack, slow |
+| --- | --- | --- |
+| first: rotator, `p ± L`, SHAPE gating the state | on | −0.247 ns |
+| first | off | −0.076 ns |
+| place compare, complemented pointer, clamped level, mode mux on D | on | −0.332 ns |
+| place compare, complemented pointer, clamped level, mode mux on D | off | −0.454 ns |
+| place compare, complemented pointer, raw level, no mode mux | on | −1.072 ns |
+| place compare, complemented pointer, raw level, no mode mux | off | +0.104 ns |
+
+The last row is the committed selector, with its registers under other names. Committed, with the
+flow's full-adder extraction turned off for the whole top (`ADDER_MAP_FILE` empty), the flow bench
+gives +0.038 ns of setup at the slow corner and 0.054 ns of hold at the fast one (`signoff sim` at
+84d09f5). The worst path is now LEVEL[3], with its quarter-period input delay, into the data
+flip-flops through a hold buffer that the fast corner's zero input delay asks for. The margin is
+thin, and as noted for the sequencer the slack moves by a few tens of picoseconds with the netlist's
+order (0.104 against 0.038 ns for the same logic under other names).
+
+### Testbench
+
+The selector has its own testbench, `benches/ganrz_select_tb.sv`, which the logic bench runs after
+the sequencer's and adds to the same failure count. It replays five recorded sequences (a modulated
+tone, random levels, runs of 0 and 8, resets in the middle of a run, and SHAPE toggled), 9603 clocks
+in all, and compares D[7:0] with the model's selection at every clock. `tests/cases/select_sequences.py`
+writes the recordings from `ganrz.selection` and adds only the selector's timing: D follows LEVEL by
+one clock, the third rising edge after RST_N rises is path 0's first step, and a step with SHAPE low
+ends a run. A unit test regenerates the files and compares them with the committed ones, so the
+recordings cannot drift from the model.
+
+Three checks do not use the recording. After every step exactly L cells must be on. While SHAPE is
+high each cell's usage error is summed in eighths over its own path's steps with alternating sign,
+(−1)^m (8 d_k − L), and a sum outside ±7 fails. D must be 0 while RST_N is low and known on every
+clock. The reset sequence runs first, straight from power-up with SHAPE high. **A first version had
+SHAPE low during the power-up clocks**, and those clocks cleared the phases through the flip-flops'
+else branch while reset_n was still unknown, which hid a phase left out of the reset (design review,
+finding 30). With SHAPE high from power-up, a scratch copy without the phase resets gives D unknown
+from the first step.
+
+The planted fault `select_phase_parity` toggles the acting phase on every sample, so the step phase
+follows the sample's parity. Every sample still turns on L cells, so the count check passes. On the
+committed selector the comparison fails on 3257 of the 9603 clocks and the partial sums on 8621, one
+FAIL line of each in every sequence (10 failures). Runs of 0 and 8 alone hardly show it, because
+those levels turn on every cell or none wherever the pointers are.
+
+### In the model
+
+The model selects the cells in either mode (`ganrz/selection.py`). `shaped_by_steps` keeps the
+algorithm sample by sample, and the sweep uses its closed form: a path's unwrapped pointer is the
+alternating sum of its own levels, P[m+1] = P[m] + (−1)^m L[m], and step m turns on the L[m] cells
+from min(P[m], P[m+1]) onward, modulo eight. Tests hold the two equal on random records and on runs
+of 0 and 8. Each LO period's charge and each data edge's charge are formed from the cells that are on,
+so the edge curve covers the shaped mode's extra switching. The tone sweep runs both modes, trimmed
+and untrimmed, on the same 26 records with the same jitter and noise draws, and the thermometer
+figures stayed bit-identical on all twelve parameter files of the CI run of 2026-12-21. The mode adds
+about 6.5 s to a model bench sample (14.7 s before and 21 to 22 s after at tt sample 1, one run at a
+time), mostly in FFTs, after the draws were made once a record and shared by the four settings (11 s
+when every setting drew its own).
+
+On those parameter files (extracted array) shaping gives 56.06 dB and 74.25 to 74.31 dBc at every
+sample, trimmed or untrimmed, against 55.61 to 56.04 dB and 65.96 to 74.62 dBc trimmed on thermometer
+data (down to 58.24 dBc untrimmed). The worst shaped line is the modulator's: equal cells give the
+same 74.29 dBc in the same bin at ff sample 2 and ss sample 4. At ff sample 2, at the tone of its
+worst thermometer SFDR, the cells' error part of the output is:
+
+| Cells | Mode | Largest in-band line | In-band total |
+| --- | --- | --- | --- |
+| trimmed | thermometer | −66.1 dBc | −65.8 dBc |
+| trimmed | shaped | −119.9 dBc | −104.8 dBc |
+| untrimmed | thermometer | −70.5 dBc | −68.6 dBc |
+| untrimmed | shaped | −111.4 dBc | −101.4 dBc |
+
+The modulator's in-band noise is −56.0 dBc against these, so no figure of the mode depends on the
+trim (design review, finding 32). The plan's 55.9 dB and 66.6 dBc were for a = 0.29 dither; the
+model's 0.35 LSB gives the figures above.
+
+The model tests give the mode known answers. Each cell's usage error keeps its density within 2 MHz
+of f_s/4 about 26.5 dB below its mean elsewhere (the test asks for 20 dB), while the parity variant,
+written in the test as the contrast, lies 2.5 to 3 dB above its mean there. One cell 1 % strong with
+otherwise ideal parameters puts a fifth harmonic 15 dB above the noise per bin on thermometer data
+(the test asks for 10 dB), and with shaping that cell's error stays 23 dB below the noise per bin in
+every in-band bin.
+
+### Flow and power
+
+The sequencer and the selector go through the flow as one top, `ganrz_digital`. The selector is kept
+as its own module through synthesis, so that the power script can add up its cells, which also keeps
+the two reset synchronisers apart (flattened, Yosys merged them into one pair). The flow bench names
+the 20 flip-flops on the free-running clock by group and fails on any other.
+
+**The selector loaded the clock port.** Straight on the port, its 18 flip-flops made the port's buf_2
+drive 21 clock pins with a 0.67 ns edge at the slow corner, the clock gate opened later, and the
+sequencer's outputs missed their output delay by up to 0.27 ns. The top gives the selector a
+clkbuf_8 of its own, marked dont_touch before the flow's buffer removal, which otherwise takes it out.
+A clock tree below it put 0.94 ns of insertion delay on the selector, and the hold repair then had to
+put 1.25 ns delay cells on LEVEL, so the buffer drives the 18 clock pins alone.
+
+The power script holds the sequencer's gate enable low and runs the selector on a random level from
+0 to 8 each clock. OpenSTA's own propagation around the selector's loops gave every pointer and data
+flip-flop about one toggle a clock, so the flip-flops' activities are set from the algorithm: with
+SHAPE low the state stays at zero and d[k] toggles with probability 2(8 − k)(k + 1)/81, and with SHAPE
+high every state and data bit toggles in half the clocks (checked clock by clock on 65 536 random
+levels, for the complemented pointer too). With the committed selector (`signoff sim` at 84d09f5) the
+selector draws 0.449 mW with thermometer data and 0.804 mW with shaping, and the logic with the
+sequencer gated off 0.476 and 0.831 mW (estimates, tt). Its clock alone is about 0.25 mW (66 uW in the
+buffer and 182 uW in the flip-flops, first selector), so the design review's 0.3 mW (finding 33) is
+missed by the data's share. The selector takes 1342 um² of the 5954 um² of cells.
+
+The drivers' energy for one cell toggle comes from a copy of the drivers bench's deck at tt: 1.036 mW
+where every cell toggles each period and 0.515 mW over the 6,2,2,6 window give 347 fJ a toggle, or
+86.8 uW for each toggle a sample at 250 MS/s. The model's selection on the −3 dBFS tone gives 2.60
+toggles a sample with thermometer data and 3.99 with shaping (mean of the 26 sweep records), against
+2.0 for the system bench's pattern. The core therefore draws about 7.57 + 0.05 + 0.48 = 8.10 mW with
+thermometer data and 7.57 + 0.17 + 0.83 = 8.57 mW with shaping (estimates, tt), against 10 mW. The
+plan's 0.35 mW for the drivers' extra switching was about three times the measured 0.12 mW between the
+modes.
+
 ## Model
 
 The model follows the equations in its code: V = U + (1 + z^-2) E with a nine-level quantiser and
