@@ -14,11 +14,16 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-rtl: build/ganrz_cal.vvp build/ganrz_select_tb.vvp
+rtl: build/ganrz_cal.vvp build/ganrz_select_tb.vvp build/ganrz_digital.vvp
 
 build/ganrz_cal.vvp: rtl/ganrz_cal_cosim.sv rtl/ganrz_cal.sv rtl/ganrz_clock_gate.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the digital top that the flow takes, elaborated in Icarus
+build/ganrz_digital.vvp: rtl/ganrz_digital.sv rtl/ganrz_cal.sv rtl/ganrz_clock_gate.sv rtl/ganrz_select.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -s ganrz_digital -o $@ $^
 
 # the selector with its testbench, which runs from the project root (vvp build/ganrz_select_tb.vvp)
 build/ganrz_select_tb.vvp: rtl/ganrz_select.sv benches/ganrz_select_tb.sv
