@@ -321,8 +321,8 @@ ss_n40C_1v60 Liberty by hand; no circuit was simulated in that review.
        Built: the pointer held complemented on odd steps so the phase leaves the adder, each cell's
        place compared with the level, no mode mux, and no full-adder extraction in the flow.
      - ``flow`` bench, logic_slack with the selector in: 0.038 ns setup at ss_n40C_1v60 and 0.054 ns
-       hold at ff_n40C_1v95 (``signoff sim`` at 84d09f5; the attempts are in the design notes,
-       Element selection).
+       hold at ff_n40C_1v95 (CI run of 2026-12-21 at 4b6c458; the attempts are in the design
+       notes, Element selection).
    * - 30
      - Reset. With only the pointers reset, the phases start unknown in Icarus and D is unknown on
        every clock with SHAPE high.
@@ -346,7 +346,7 @@ ss_n40C_1v60 Liberty by hand; no circuit was simulated in that review.
      - The trim serves the thermometer path, where the locked rows and the model's planted fault
        stay.
      - ``model`` bench, sndr_shaped, sfdr_shaped and their untrimmed rows, at every corner and sample:
-       56.06 dB and 74.25 to 74.31 dBc trimmed or untrimmed (model on the CI run's parameter files);
+       56.06 dB and 74.25 to 74.31 dBc trimmed or untrimmed (CI run at 4b6c458);
        datasheet spectrum over ±20 MHz in both modes.
    * - 33
      - Logic power. About 17 ungated selector flip-flops draw roughly 0.3 mW and the drivers' extra

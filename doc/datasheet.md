@@ -79,8 +79,9 @@ mirror and latch, so the comparator's offset becomes a gain error common to all 
 
 ## Electrical characteristics
 
-Every figure below comes from the second CI run of 2026-12-21, at commit eafb810 (`.ci/run`
-on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`).
+Every figure below comes from the third CI run of 2026-12-21, at commit 4b6c458 (`.ci/run`
+on a clean clone, eight cores, `signoff run` on `signoff/ganrz.toml` and `signoff/ganrz_array.toml`),
+which gave every analog figure of the run before it at eafb810 again.
 The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, resistors and capacitors high) and ff (1.9 V,
 85 C, low). The unit array is extracted from its layout (capacitance only) in every bench that holds
 it. The drivers, gate network and comparator are schematics. The tt column is the typical figure and
@@ -126,7 +127,7 @@ starting phases, in records of 2^18 samples.
 | Corner | SNDR, trimmed | SNDR, untrimmed | SFDR, trimmed | SFDR, untrimmed | Clipped samples | Image error |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | 55.92 to 56.04 dB | 54.26 to 55.81 dB | 71.23 to 74.03 dBc | 59.11 to 70.02 dBc | 135 | 0.098 to 0.120 dB |
-| ss | 55.77 to 56.03 dB | 53.95 to 55.76 dB | 67.94 to 74.62 dBc | 58.25 to 69.11 dBc | 135 | 0.084 to 0.104 dB |
+| ss | 55.77 to 56.03 dB | 53.95 to 55.76 dB | 67.94 to 74.62 dBc | 58.24 to 69.11 dBc | 135 | 0.084 to 0.104 dB |
 | ff | 55.61 to 56.01 dB | 54.29 to 55.82 dB | 65.96 to 73.96 dBc | 59.19 to 70.19 dBc | 135 | 0.116 to 0.137 dB |
 
 Each range is over the four mismatch samples of the model bench at that corner, on the extracted
@@ -156,8 +157,8 @@ as the thermometer figures above.
 | ss | 56.06 dB | 56.06 dB | 74.27 to 74.29 dBc | 74.25 to 74.31 dBc |
 | ff | 56.06 dB | 56.06 dB | 74.27 to 74.29 dBc | 74.26 to 74.31 dBc |
 
-These come from the model on the twelve parameter files of the CI run of 2026-12-21 at eafb810
-(extracted array), and every SNDR lies between 56.055 and 56.062 dB. The project's rows for the mode
+These come from the model bench in the CI run at 4b6c458 (extracted array), and every SNDR lies
+between 56.055 and 56.062 dB. The project's rows for the mode
 ask for 55 dB and 66 dBc, trimmed and untrimmed. In this mode the worst line is the modulator's own,
 at the level that equal cells give (74.29 dBc at ff sample 2 and ss sample 4 with equal cells, in the
 same bin), so no figure of the mode depends on the trim. At ff sample 2 the trimmed cells' error,
@@ -225,8 +226,8 @@ quantisation and jitter limits.
 The calibration FSM and the element selector go through the PDK's stock OpenROAD flow on sky130hd
 as one top, `ganrz_digital`, at 250 MHz, and are timed on the routed design at ss_n40C_1v60 and
 ff_n40C_1v95 with a 5 % derate. LEVEL and SHAPE have the same input delay as COMP, a quarter of the
-period. The figures come from the flow bench (`signoff sim` at commit 84d09f5, 2026-12-21), and the
-powers are OpenSTA estimates at tt.
+period. The figures come from the flow bench in the CI run at 4b6c458, and the powers are OpenSTA
+estimates at tt.
 
 | Figure | Value |
 | --- | --- |
@@ -296,11 +297,11 @@ are not drawn.
 | Item | Figure | Reason |
 | --- | --- | --- |
 | Stretch SFDR, 66 dBc | 65.96 dBc at ff sample 2, 67.94 dBc and up elsewhere | the trimmed cells' third harmonic on the thermometer path |
-| Model bench run time, 2 min a sample | 11.4 to 15.4 min a sample (CI run of 2026-12-21, eafb810) | the settled image run and the three edge runs take no coarser step without moving the image |
-| Trim bench run time, 1.5 min a sample | 2.7 to 4.1 min a sample (same run) | the two charge transients at a 50 ps cap |
-| System bench run time, 12 min a corner; whole-circuit restart, 18 min | 28.9 to 32.9 min a corner; 42.1 min (same run) | the clock edges set the step count at trtol 1; device bypass moved a near-tie code |
-| Drivers and flow bench run time, 2 min | 2.0 to 2.1 min; 4.2 min (same run) | the flow's pin access takes about 150 s of CPU |
-| CI time, 30 min and 190 min of CPU | 80.4 min on eight cores, 383 min of CPU without the model fault (same run); 95.6 min and 601 min in the run before | the model, trim and system benches take four fifths of it; a two-core machine would pass the 120-minute stop |
+| Model bench run time, 2 min a sample | 11.5 to 16.2 min a sample (CI run of 2026-12-21, 4b6c458) | the settled image run and the three edge runs take no coarser step without moving the image |
+| Trim bench run time, 1.5 min a sample | 3.4 to 5.1 min a sample (same run) | the two charge transients at a 50 ps cap |
+| System bench run time, 12 min a corner; whole-circuit restart, 18 min | 32.6 to 36.0 min a corner; 41.9 min (same run) | the clock edges set the step count at trtol 1; device bypass moved a near-tie code |
+| Flow bench run time, 2 min | 5.9 min (same run) | the flow's pin access takes about 150 s of CPU, and the larger top with the selector added about a minute |
+| CI time, 30 min and 190 min of CPU | 86.8 min on eight cores, 425 min of CPU without the model fault (same run); 80.4 min and 383 min in the run before | the model, trim and system benches take four fifths of it; a two-core machine would run past the 120-minute stop |
 | LO amplitude at four crossed corners | 0.338 to 0.450 V against 0.36 to 0.44 V | follows the poly termination's spread at fixed source power |
 | Model fault in CI | runs with `make fault-model` only | its twelve model bench samples take 138 min of CPU; on a patched copy on 2026-12-21 it was caught only at ss sample 4, at 57.80 dBc against 58 |
 

@@ -631,6 +631,31 @@ the 190-minute budget, and the trim, model, system, whole-circuit restart, drive
 They stand on the pending list, after the attempts recorded in this section and in the CI runs of
 2026-12-20 and the first of 2026-12-21.
 
+### CI with the selection mode
+
+The third CI run of 2026-12-21, at 4b6c458 with the selector, took 86.8 min (5208 s) on eight cores
+and 425 min of user CPU, against 80.4 min and 383 min at eafb810. Its times a run (`make runtime`)
+are below. Every bench that did not change took longer too (trim 3.4 to 5.1 min against 2.7 to 4.1,
+system 32.6 to 36.0 against 28.9 to 32.9), so most of the difference is the machine's load and not
+the selector. The model part of the model bench takes about 21 s a sample with both modes (0.35 min
+on average), and the flow bench 5.9 min against 4.2 min, with the larger top and the repair of its
+paths. The drivers bench came in at 1.8 to 2.0 min.
+
+| Bench | Runs | Minutes, summed | Each |
+| --- | --- | --- | --- |
+| model | 12 | 167.1 | 11.47 to 16.17 |
+| system | 3 | 102.2 | 32.58 to 36.00 |
+| trim | 24 | 91.6 | 3.35 to 5.11 |
+| system_restart | 1 | 41.9 | 41.94 |
+| gatenet | 3 | 9.7 | 3.15 to 3.32 |
+| restart | 3 | 8.7 | 2.83 to 2.95 |
+| flow | 1 | 5.9 | 5.88 |
+| drivers | 3 | 5.7 | 1.84 to 1.95 |
+| edge | 3 | 5.4 | 1.72 to 1.84 |
+| comparator | 3 | 2.0 | 0.58 to 0.79 |
+| parkloop, mirror, logic, zout | 8 | 1.5 | 0.10 to 0.38 |
+| all | | 441.8 | |
+
 ## Calibration logic timing
 
 **The first sequencer missed setup by 3 ns at the slow corner.** In the stock OpenROAD flow (flow
@@ -766,7 +791,7 @@ scratch copies, same flow otherwise:
 The last row is the committed selector, with its registers under other names. Committed, with the
 flow's full-adder extraction turned off for the whole top (`ADDER_MAP_FILE` empty), the flow bench
 gives +0.038 ns of setup at the slow corner and 0.054 ns of hold at the fast one (`signoff sim` at
-84d09f5). The worst path is now LEVEL[3], with its quarter-period input delay, into the data
+84d09f5, and the same figures in the CI run at 4b6c458). The worst path is now LEVEL[3], with its quarter-period input delay, into the data
 flip-flops through a hold buffer that the fast corner's zero input delay asks for. The margin is
 thin, and as noted for the sequencer the slack moves by a few tens of picoseconds with the netlist's
 order (0.104 against 0.038 ns for the same logic under other names).
@@ -854,7 +879,7 @@ The power script holds the sequencer's gate enable low and runs the selector on 
 flip-flop about one toggle a clock, so the flip-flops' activities are set from the algorithm: with
 SHAPE low the state stays at zero and d[k] toggles with probability 2(8 − k)(k + 1)/81, and with SHAPE
 high every state and data bit toggles in half the clocks (checked clock by clock on 65 536 random
-levels, for the complemented pointer too). With the committed selector (`signoff sim` at 84d09f5) the
+levels, for the complemented pointer too). With the committed selector (CI run at 4b6c458) the
 selector draws 0.449 mW with thermometer data and 0.804 mW with shaping, and the logic with the
 sequencer gated off 0.476 and 0.831 mW (estimates, tt). Its clock alone is about 0.25 mW (66 uW in the
 buffer and 182 uW in the flip-flops, first selector), so the design review's 0.3 mW (finding 33) is
