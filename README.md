@@ -91,7 +91,8 @@ model fault, the mirror's output pfet at a tenth of its width (every code 0), ru
 only at a release, because its twelve model bench samples would add about 138 minutes of CPU. It was
 checked on a patched copy as the run at eafb810 finished (signoff sim of the model bench, twelve
 samples) and was caught by sfdr only at ss sample 4, at 57.80 dBc, with 0.2 dB to spare. The
-selector leaves the thermometer path bit-identical, so that check still stands. In a
+model's thermometer path is bit-identical with the selector in, so that figure should hold, but the
+fault was not run again. In a
 48-sample mismatch run of the trim bench on the extracted array (outside CI, 2026-12-20, design
 notes) the worst trimmed cell was 0.469 % (tt), 0.489 % (ss) and 0.462 % (ff). The crossed corners
 are in the design notes too. The last lines of the two configurations were
