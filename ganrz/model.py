@@ -8,10 +8,9 @@ import sys
 
 import numpy as np
 
-from ganrz.selection import MODES, select, thermometer
+from ganrz.selection import CELLS, MODES, select, thermometer
 from ganrz.spectrum import MeasurementError
 
-CELLS = 8
 MID_LEVEL = CELLS // 2
 AMPLITUDE = MID_LEVEL * 10 ** (-3 / 20)          # -3 dBFS, in levels
 BAND_CENTRE_HZ = 437.5e6
